@@ -1,0 +1,129 @@
+.subckt cfta vdd vss enb fref vbn vbnc f z zc zn1 zn2 xp1 xp2 xn1 xn2 xn3
+
+* header and rail parking
+xheader rail enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4      ; 280 uA wide at about 30 mV drop, 55 nA off at the fast corner
+xparkrail rail enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xwire_rail rail vss cparasitic c=40f
+
+* local pmos lines, referred to the rail so that its drop and ripple cancel
+xpsink pbiasm vbn vss vss sg13_lv_nmos w=2u l=0.5u             ; one nu unit
+xpsinkc pbias vbnc pbiasm vss sg13_lv_nmos w=2u l=0.2u
+xpdiode pdiodem pbias rail vdd sg13_lv_pmos w=4u l=0.5u        ; one pu unit, wide-swing diode
+xpdiodec pbias pcas pdiodem vdd sg13_lv_pmos w=4u l=0.2u
+xcsink pcasm vbn vss vss sg13_lv_nmos w=2u l=0.5u
+xcsinkc pcas vbnc pcasm vss sg13_lv_nmos w=2u l=0.2u
+xcbot pcasl pcas rail vdd sg13_lv_pmos w=0.5u l=0.5u           ; in triode, sets the mirror drains near rail - 0.25 V
+xctop pcas pcas pcasl vdd sg13_lv_pmos w=4u l=0.2u            ; one pc unit, as the cascodes
+xwire_pbias pbias vss cparasitic c=30f
+xwire_pcas pcas vss cparasitic c=30f
+
+* common-gate line from a quarter-current replica of the input device
+xrepsrc reps pbias rail vdd sg13_lv_pmos w=4u l=0.5u            ; one pu unit, Ib/4
+xrepsrcc fref pcas reps vdd sg13_lv_pmos w=4u l=0.2u
+xrep cg cg fref fref sg13_lv_pmos w=5u l=0.3u                 ; a quarter of the input device, same density
+xrepsink cg vbn vss vss sg13_lv_nmos w=2u l=0.5u              ; one nu unit, Ib/4
+xparkcg cg enb vss vss sg13_lv_nmos w=0.5u l=0.13u            ; lets an input current flow to vss when disabled
+xwire_cg cg vss cparasitic c=10f
+
+* follower input branch
+xinsrc ins pbias rail vdd sg13_lv_pmos w=16u l=0.5u ng=4        ; Ib, four pu units
+xinsrcc f pcas ins vdd sg13_lv_pmos w=16u l=0.2u ng=4
+xcg dn cg f f sg13_lv_pmos w=20u l=0.3u ng=4                  ; gm/Id near 17 at 20 uA gives Rf under 3 kOhm
+xdnc dn vbnc dnm vss sg13_lv_nmos w=8u l=0.2u ng=4             ; wide-swing input matches the copies' drain voltage
+xdn dnm dn vss vss sg13_lv_nmos w=3.2u l=0.2u ng=2             ; Ib+If at gm/Id near 16, small for the node pole
+xwire_f f vss cparasitic c=15f
+xwire_dn dn vss cparasitic c=10f
+
+* follower positive side through dp
+xdpfeed dpfm dn vss vss sg13_lv_nmos w=3.2u l=0.2u ng=2
+xdpfeedc dp vbnc dpfm vss sg13_lv_nmos w=8u l=0.2u ng=4       ; four nc units
+xdp dpm dp rail vdd sg13_lv_pmos w=4u l=0.2u ng=2              ; 20 uA at gm/Id near 12, small for the node pole
+xdpc dp pcas dpm vdd sg13_lv_pmos w=16u l=0.2u ng=4
+xwire_dp dp vss cparasitic c=10f
+
+* z, main output
+xzp zpm dp rail vdd sg13_lv_pmos w=4u l=0.2u ng=2
+xzpc z pcas zpm vdd sg13_lv_pmos w=16u l=0.2u ng=4            ; four pc units
+xzn znm vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4             ; Ib, four nu units
+xznc z vbnc znm vss sg13_lv_nmos w=8u l=0.2u ng=4
+xparkz z enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* zc, positive copy
+xzcp zcpm dp rail vdd sg13_lv_pmos w=4u l=0.2u ng=2
+xzcpc zc pcas zcpm vdd sg13_lv_pmos w=16u l=0.2u ng=4
+xzcn zcnm vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+xzcnc zc vbnc zcnm vss sg13_lv_nmos w=8u l=0.2u ng=4
+
+* zn1, negative copy
+xzn1p zn1pm pbias rail vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xzn1pc zn1 pcas zn1pm vdd sg13_lv_pmos w=16u l=0.2u ng=4
+xzn1n zn1nm dn vss vss sg13_lv_nmos w=3.2u l=0.2u ng=2
+xzn1nc zn1 vbnc zn1nm vss sg13_lv_nmos w=8u l=0.2u ng=4
+
+* zn2, negative copy
+xzn2p zn2pm pbias rail vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xzn2pc zn2 pcas zn2pm vdd sg13_lv_pmos w=16u l=0.2u ng=4
+xzn2n zn2nm dn vss vss sg13_lv_nmos w=3.2u l=0.2u ng=2
+xzn2nc zn2 vbnc zn2nm vss sg13_lv_nmos w=8u l=0.2u ng=4
+
+* transconductor pair and tail
+xtailsrc tailsrcm pbias rail vdd sg13_lv_pmos w=4u l=0.5u     ; one pu unit feeds the local tail diode
+xtailsrcc tailg pcas tailsrcm vdd sg13_lv_pmos w=4u l=0.2u
+xtaildiodec tailg fref tailgm vss sg13_lv_nmos w=1u l=1u       ; cascode on fref, as the tail's, so both drains match in either range
+xtaildiode tailgm tailg vss vss sg13_lv_nmos w=2u l=0.5u       ; one nu unit
+xtailc tail fref tailm vss sg13_lv_nmos w=6u l=1u ng=6         ; Vgs 0.1 V above the pair's keeps it saturated
+xtail tailm tailg vss vss sg13_lv_nmos w=12u l=0.5u ng=6       ; It, six nu units
+xparktailg tailg enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpairp d1 z tail vss sg13_lv_nmos w=80u l=0.25u ng=16         ; W/L 320 keeps 15 uA deep in weak inversion
+xpairn d2 fref tail vss sg13_lv_nmos w=80u l=0.25u ng=16
+xload1 load1m d1 rail vdd sg13_lv_pmos w=3u l=0.2u           ; It/2 at gm/Id near 12, small for the node pole
+xload1c d1 pcas load1m vdd sg13_lv_pmos w=12u l=0.2u ng=3
+xload2 load2m d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xload2c d2 pcas load2m vdd sg13_lv_pmos w=12u l=0.2u ng=3
+xwire_tail tail vss cparasitic c=10f
+xwire_d1 d1 vss cparasitic c=10f
+xwire_d2 d2 vss cparasitic c=10f
+
+* nmos diodes for the sinking halves
+xfeed1 feed1m d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xfeed1c nd2 pcas feed1m vdd sg13_lv_pmos w=12u l=0.2u ng=3    ; three pc units
+xnd2c nd2 vbnc nd2m vss sg13_lv_nmos w=6u l=0.2u ng=3
+xnd2 nd2m nd2 vss vss sg13_lv_nmos w=2.4u l=0.2u              ; carries the pair's minus half
+xfeed2 feed2m d1 rail vdd sg13_lv_pmos w=3u l=0.2u
+xfeed2c nd1 pcas feed2m vdd sg13_lv_pmos w=12u l=0.2u ng=3
+xnd1c nd1 vbnc nd1m vss sg13_lv_nmos w=6u l=0.2u ng=3
+xnd1 nd1m nd1 vss vss sg13_lv_nmos w=2.4u l=0.2u              ; carries the pair's plus half
+xwire_nd1 nd1 vss cparasitic c=10f
+xwire_nd2 nd2 vss cparasitic c=10f
+
+* xp1, plus half sourced, minus half sunk
+xxp1p xp1pm d1 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxp1pc xp1 pcas xp1pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
+xxp1n xp1nm nd2 vss vss sg13_lv_nmos w=2.4u l=0.2u
+xxp1nc xp1 vbnc xp1nm vss sg13_lv_nmos w=6u l=0.2u ng=3            ; three nc units
+
+* xp2
+xxp2p xp2pm d1 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxp2pc xp2 pcas xp2pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
+xxp2n xp2nm nd2 vss vss sg13_lv_nmos w=2.4u l=0.2u
+xxp2nc xp2 vbnc xp2nm vss sg13_lv_nmos w=6u l=0.2u ng=3
+
+* xn1, minus half sourced, plus half sunk
+xxn1p xn1pm d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxn1pc xn1 pcas xn1pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
+xxn1n xn1nm nd1 vss vss sg13_lv_nmos w=2.4u l=0.2u
+xxn1nc xn1 vbnc xn1nm vss sg13_lv_nmos w=6u l=0.2u ng=3
+
+* xn2
+xxn2p xn2pm d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxn2pc xn2 pcas xn2pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
+xxn2n xn2nm nd1 vss vss sg13_lv_nmos w=2.4u l=0.2u
+xxn2nc xn2 vbnc xn2nm vss sg13_lv_nmos w=6u l=0.2u ng=3
+
+* xn3
+xxn3p xn3pm d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxn3pc xn3 pcas xn3pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
+xxn3n xn3nm nd1 vss vss sg13_lv_nmos w=2.4u l=0.2u
+xxn3nc xn3 vbnc xn3nm vss sg13_lv_nmos w=6u l=0.2u ng=3
+
+.ends cfta
