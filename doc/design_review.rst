@@ -1,0 +1,73 @@
+Design review findings
+======================
+
+The plan was reviewed twice by reading and hand calculation, before any circuit existed. The table keeps every case that held for the plan, the fix that was built, and what covers it now. Severity is the review's own. A case marked open is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - LP THD above 1% with a 20 uA tail, since the CFTA1 pair carries the whole 10 uA input.
+     - serious
+     - Tail It of 30 uA wide and 7.5 uA narrow, pairs in deep weak inversion.
+     - thd bench, row lp_thd at every corner.
+   * - Both ranges could not be centred, because gm/Id rises as the current falls fourfold.
+     - serious
+     - Poles centred near 7.6 and 2.0 MHz. The narrow line current is 1.63 units against 7.63 wide (4.7 times), which offsets the pairs' lower effective gm/Id when wide.
+     - ac bench, rows lp_pole_wide, lp_pole_narrow and pole_ratio.
+   * - f0 read at the LP -90 degree point is not the pole.
+     - serious
+     - f0 is the BP magnitude peak. The LP phase point is printed as a diagnostic only.
+     - measure tests (a biquad with added delay reads back within 1%), ac rows.
+   * - Excess phase of the mirror chain lifts Q to 1.26 to 1.5.
+     - serious
+     - Signal mirrors at L = 0.2 um with wide-swing cascode inputs, and Q centred by C2/C1 = 0.85 with C1 C2 held.
+     - ac rows bp_q_wide and bp_q_narrow.
+   * - The bias start-up rows could not settle on the whole supply current.
+     - serious
+     - The distributor has its own supply pin vddb, and start-up is read on the vddb current alone.
+     - startup bench, rows bias_start_wide and bias_start_narrow.
+   * - Slow-corner wake-up closed only through arithmetic slips.
+     - serious
+     - C1 and C2 are grounded to fref by their bottom plates, so fref lifts n1 and n2 at enable and neither capacitor is charged.
+     - wakeup bench, rows wakeup_wide and wakeup_narrow, fref_loop row buffer_pm.
+   * - Parked gates leave the tails leaking at the fast corner.
+     - serious
+     - A minimum-length header in every CFTA and a switch in every distributor branch.
+     - supply bench, row idd_off.
+   * - The noise budget counted one follower of three, and the bench load's noise.
+     - minor
+     - All three followers are budgeted and the bench loads are noiseless.
+     - noise bench, stretch row noise.
+   * - The iref pin had no headroom row, and a stacked cascode diode left it near 0.1 V at slow.
+     - minor
+     - Low-voltage cascode diode at iref.
+     - every bench at the slow corner.
+   * - A DC input drove f3 into a junction clamp at enable.
+     - minor
+     - The follower's common-gate line is parked at vss and its input diode stays a conducting path while disabled, so the input flows to vss near 0.35 V.
+     - wakeup bench, which prints the extremes of v(iin).
+   * - The input current while disabled went unseen.
+     - minor
+     - The datasheet states it, and the supply bench prints iin_off_ua.
+     - supply bench.
+   * - The fref buffer's level branch had no headroom row.
+     - minor
+     - Folded flipped-voltage follower, see below.
+     - fref_loop and ac at the slow corner.
+   * - Source capacitance at iin moves the pole. With Rf near 3 kOhm, 2 pF of source capacitance lags the damping loop.
+     - serious
+     - Confirmed. The pin table limits the source capacitance at iin to 0.5 pF for now. A regulated follower input that lowers Rf is the planned fix and is not built.
+     - Own rows lp_pole_wide_csource and bp_q_wide_csource (ac at 2 pF), open.
+   * - fref is offered to the next stage but no bench loads it, and the buffer loop sees about 2 pF, not 17 pF.
+     - serious
+     - The pin table limits the external load on fref to 10 pF. fref_loop runs with no external load and with 10 pF.
+     - fref_loop bench.
+   * - A plain flipped-voltage follower cannot hold 0.60 V over the supply range.
+     - serious
+     - Folded flipped-voltage follower with a common-gate stage between the follower's drain and the output device's gate.
+     - fref_loop and wakeup at every corner.
