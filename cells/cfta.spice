@@ -71,11 +71,19 @@ xtailsrc tailsrcm pbias rail vdd sg13_lv_pmos w=4u l=0.5u     ; one pu unit feed
 xtailsrcc tailg pcas tailsrcm vdd sg13_lv_pmos w=4u l=0.2u
 xtaildiodec tailg fref tailgm vss sg13_lv_nmos w=1u l=1u       ; cascode on fref, as the tail's, so both drains match in either range
 xtaildiode tailgm tailg vss vss sg13_lv_nmos w=2u l=0.5u       ; one nu unit
-xtailc tail fref tailm vss sg13_lv_nmos w=6u l=1u ng=6         ; Vgs 0.1 V above the pair's keeps it saturated
-xtail tailm tailg vss vss sg13_lv_nmos w=12u l=0.5u ng=6       ; It, six nu units
+xtailc tail fref tailm vss sg13_lv_nmos w=7u l=1u ng=7         ; Vgs 0.1 V above the pair's keeps it saturated
+xtail tailm tailg vss vss sg13_lv_nmos w=14u l=0.5u ng=7       ; It plus the cascode gate unit, seven nu units
 xparktailg tailg enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpairp d1 z tail vss sg13_lv_nmos w=80u l=0.25u ng=16         ; W/L 320 keeps 15 uA deep in weak inversion
-xpairn d2 fref tail vss sg13_lv_nmos w=80u l=0.25u ng=16
+xpairp pd1 z tail vss sg13_lv_nmos w=80u l=0.25u ng=16        ; W/L 320 keeps 15 uA deep in weak inversion
+xpairn pd2 fref tail vss sg13_lv_nmos w=80u l=0.25u ng=16
+xpaircp d1 casg pd1 vss sg13_lv_nmos w=80u l=0.25u ng=16       ; holds the pair's drains against supply and range
+xpaircn d2 casg pd2 vss sg13_lv_nmos w=80u l=0.25u ng=16
+
+* pair cascode gate, one diode above the tail node
+xcassrc cassrcm pbias rail vdd sg13_lv_pmos w=4u l=0.5u        ; one pu unit, returned through the tail
+xcassrcc casg pcas cassrcm vdd sg13_lv_pmos w=4u l=0.2u
+xcasdiode casg casg tail vss sg13_lv_nmos w=1u l=1u            ; Vgs 0.13 V above the cascodes' sets the pair's Vds
+xwire_casg casg vss cparasitic c=10f
 xload1 load1m d1 rail vdd sg13_lv_pmos w=3u l=0.2u           ; It/2 at gm/Id near 12, small for the node pole
 xload1c d1 pcas load1m vdd sg13_lv_pmos w=12u l=0.2u ng=3
 xload2 load2m d2 rail vdd sg13_lv_pmos w=3u l=0.2u

@@ -12,14 +12,14 @@ xcfta2 vdd vss enb fref vbn vbnc f2 n2 ihp vss vss ibp iap f1 iin ibpn cfta
 xcfta3 vdd vss enb fref vbn vbnc iin f2 vss ibr iap vss vss vss vss vss cfta
 
 * c1 and c2, bottom plates on fref; four units each for a common-centroid array
-xc1a n1 fref cap_cmim w=36.9u l=36.9u                            ; c1 c2 product sets the pole, 8.2 pF with 7.0 pF
-xc1b n1 fref cap_cmim w=36.9u l=36.9u
-xc1c n1 fref cap_cmim w=36.9u l=36.9u
-xc1d n1 fref cap_cmim w=36.9u l=36.9u
-xc2a n2 fref cap_cmim w=34.0u l=34.0u                            ; c2 over c1 of 0.85 centres Q against the loops' excess phase
-xc2b n2 fref cap_cmim w=34.0u l=34.0u
-xc2c n2 fref cap_cmim w=34.0u l=34.0u
-xc2d n2 fref cap_cmim w=34.0u l=34.0u
+xc1a n1 fref cap_cmim w=40.2u l=40.2u                            ; c1 c2 product sets the pole, 9.7 pF with 7.5 pF
+xc1b n1 fref cap_cmim w=40.2u l=40.2u
+xc1c n1 fref cap_cmim w=40.2u l=40.2u
+xc1d n1 fref cap_cmim w=40.2u l=40.2u
+xc2a n2 fref cap_cmim w=35.3u l=35.3u                            ; c2 over c1 of 0.77 centres Q against the loops' excess phase
+xc2b n2 fref cap_cmim w=35.3u l=35.3u
+xc2c n2 fref cap_cmim w=35.3u l=35.3u
+xc2d n2 fref cap_cmim w=35.3u l=35.3u
 
 * estimated wire loads
 xwire_n1 n1 vss cparasitic c=40f
