@@ -12,14 +12,14 @@ xcfta2 vdd vss enb fref vbn vbnc f2 n2 ihp vss vss ibp iap f1 iin ibpn cfta
 xcfta3 vdd vss enb fref vbn vbnc iin f2 vss ibr iap vss vss vss vss vss cfta
 
 * c1 and c2, bottom plates on fref; four units each for a common-centroid array
-xc1a n1 fref cap_cmim w=40.2u l=40.2u                            ; c1 c2 product sets the pole, 9.7 pF with 7.5 pF
-xc1b n1 fref cap_cmim w=40.2u l=40.2u
-xc1c n1 fref cap_cmim w=40.2u l=40.2u
-xc1d n1 fref cap_cmim w=40.2u l=40.2u
-xc2a n2 fref cap_cmim w=35.3u l=35.3u                            ; c2 over c1 of 0.77 centres Q against the loops' excess phase
-xc2b n2 fref cap_cmim w=35.3u l=35.3u
-xc2c n2 fref cap_cmim w=35.3u l=35.3u
-xc2d n2 fref cap_cmim w=35.3u l=35.3u
+xc1a n1 fref cap_cmim w=39.4u l=39.4u                            ; c1 c2 product sets the pole, 9.3 pF with 7.8 pF
+xc1b n1 fref cap_cmim w=39.4u l=39.4u
+xc1c n1 fref cap_cmim w=39.4u l=39.4u
+xc1d n1 fref cap_cmim w=39.4u l=39.4u
+xc2a n2 fref cap_cmim w=36.0u l=36.0u                            ; c2 over c1 of 0.84 centres Q against the loops' excess phase
+xc2b n2 fref cap_cmim w=36.0u l=36.0u
+xc2c n2 fref cap_cmim w=36.0u l=36.0u
+xc2d n2 fref cap_cmim w=36.0u l=36.0u
 
 * estimated wire loads
 xwire_n1 n1 vss cparasitic c=40f

@@ -1,0 +1,82 @@
+cuatro-biquad selectivity of two tones after enable, both ranges
+.include ../cells/biquad.spice
+
+* range schedule, one set per transient
+.param wide_level = {vdd}
+.param tone_low = 2meg
+.param tone_high = 32meg
+.param tone_start = 1.1u
+
+* supplies
+vsupply vdd 0 dc {vdd}
+vvdd vdd vdd_dut dc 0
+vvddb vdd vddb_dut dc 0
+
+* controls
+ven en_source 0 pulse(0 {vdd} 100n 1n 1n 1 2)
+ren en_source en 1k
+vwide wide_source 0 dc {wide_level}
+rwide wide_source wide 1k
+
+* reference sink
+* cascoded, so that the pin voltage does not move the reference by the mirror's output conductance
+ireference vdd iref_top dc {iref}
+vcascode cascode_gate 0 dc 0.6
+xcascode_in iref_top cascode_gate iref_mid 0 sg13_lv_nmos w=20u l=0.5u
+xmirror_in iref_mid iref_top 0 0 sg13_lv_nmos w=4u l=2u
+xcascode_out iref cascode_gate iref_low 0 sg13_lv_nmos w=20u l=0.5u
+xmirror_out iref_low iref_top 0 0 sg13_lv_nmos w=4u l=2u
+
+* two tones of 1 uA peak, through an ammeter that the measure checks them on
+itone_low fref_copy tones dc 0 sin(0 1u {tone_low} {tone_start})
+itone_high fref_copy tones dc 0 sin(0 1u {tone_high} {tone_start})
+vinput tones iin dc 0
+gsource iin fref_copy iin fref_copy 1u
+csource iin fref_copy 0.3p
+efref fref_copy 0 fref 0 1
+
+* next-stage loads
+vlp ilp lp_load dc 0
+glp lp_load fref_copy lp_load fref_copy 0.5m
+clp ilp 0 0.2p
+vbp ibp bp_load dc 0
+gbp bp_load fref_copy bp_load fref_copy 0.5m
+cbp ibp 0 0.2p
+vbpn ibpn bpn_load dc 0
+gbpn bpn_load fref_copy bpn_load fref_copy 0.5m
+cbpn ibpn 0 0.2p
+vhp ihp hp_load dc 0
+ghp hp_load fref_copy hp_load fref_copy 0.5m
+chp ihp 0 0.2p
+vbr ibr br_load dc 0
+gbr br_load fref_copy br_load fref_copy 0.5m
+cbr ibr 0 0.2p
+vap iap ap_load dc 0
+gap ap_load fref_copy ap_load fref_copy 0.5m
+cap iap 0 0.2p
+
+xdut vdd_dut vddb_dut 0 en wide iref iin fref ilp ibp ibpn ihp ibr iap biquad
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* gear damps fast tones, and against .ac the high tone read 0.26 dB low at a
+* 1 ns step and 0.03 dB low at 0.25 ns, so the step is kept near 1/125 of its period
+save i(vlp) i(vinput)
+tran 0.25n 3.1u 0 0.25n
+let lp = i(vlp)
+let input = i(vinput)
+wrdata burst_wide.txt lp input
+alterparam wide_level = 0
+alterparam tone_low = 0.5meg
+alterparam tone_high = 8meg
+alterparam tone_start = 3.1u
+reset
+save i(vlp) i(vinput)
+tran 1n 9.1u 0 1n
+let lp = i(vlp)
+let input = i(vinput)
+wrdata burst_narrow.txt lp input
+.endc
+.end

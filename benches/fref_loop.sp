@@ -1,0 +1,128 @@
+cuatro-biquad fref buffer loop gain by Tian's probe, both ranges, 0 and 10 pF on fref
+.include ../cells/biquad.spice
+
+.param wide_on = 1
+.param fref_load = 0
+
+* supplies
+vsupply vdd 0 dc {vdd}
+vvdd vdd vdd_dut dc 0
+vvddb vdd vddb_dut dc 0
+
+* controls
+ven en_source 0 dc {vdd}
+ren en_source en 1k
+vwide wide_source 0 dc {wide_on * vdd}
+rwide wide_source wide 1k
+
+* reference sink
+ireference vdd iref_diode dc {iref}
+xmirror_in iref_diode iref_diode 0 0 sg13_lv_nmos w=4u l=2u
+xmirror_out iref iref_diode 0 0 sg13_lv_nmos w=4u l=2u
+
+* signal source, idle
+isignal fref_copy iin dc 0
+gsource iin fref_copy iin fref_copy 1u
+csource iin fref_copy 0.3p
+efref fref_copy 0 fref 0 1
+
+* next-stage loads
+vlp ilp lp_load dc 0
+glp lp_load fref_copy lp_load fref_copy 0.5m
+clp ilp 0 0.2p
+vbp ibp bp_load dc 0
+gbp bp_load fref_copy bp_load fref_copy 0.5m
+cbp ibp 0 0.2p
+vbpn ibpn bpn_load dc 0
+gbpn bpn_load fref_copy bpn_load fref_copy 0.5m
+cbpn ibpn 0 0.2p
+vhp ihp hp_load dc 0
+ghp hp_load fref_copy hp_load fref_copy 0.5m
+chp ihp 0 0.2p
+vbr ibr br_load dc 0
+gbr br_load fref_copy br_load fref_copy 0.5m
+cbr ibr 0 0.2p
+vap iap ap_load dc 0
+gap ap_load fref_copy ap_load fref_copy 0.5m
+cap iap 0 0.2p
+
+* external load on fref: the next stage's reference and its wiring
+cexternal fref 0 {fref_load}
+
+* the filter as biquad joins it, with the buffer's loop opened
+xbias vddb_dut 0 en wide iref enb vbn vbnc ibuf bias
+xcore vdd_dut 0 enb fref vbn vbnc iin ilp ibp ibpn ihp ibr iap core
+xbuffer vdd_dut 0 enb ibuf fref loop_in loop_out fref_buffer
+
+* Tian probe: a voltage source in series at the break, and a current into its driven side
+vprobe loop_in loop_out dc 0 ac 1
+iprobe 0 loop_out dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* wide 0p
+save v(loop_in) v(loop_out) i(vprobe)
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 50 10k 3g
+let forward = v(loop_in)
+let returned = v(loop_out)
+wrdata loop_wide_0p_voltage.txt forward returned
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 50 10k 3g
+let probe = i(vprobe)
+wrdata loop_wide_0p_current.txt probe
+
+* narrow 0p
+alterparam wide_on = 0
+reset
+save v(loop_in) v(loop_out) i(vprobe)
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 50 10k 3g
+let forward = v(loop_in)
+let returned = v(loop_out)
+wrdata loop_narrow_0p_voltage.txt forward returned
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 50 10k 3g
+let probe = i(vprobe)
+wrdata loop_narrow_0p_current.txt probe
+
+* narrow 10p
+alterparam fref_load = 10p
+reset
+save v(loop_in) v(loop_out) i(vprobe)
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 50 10k 3g
+let forward = v(loop_in)
+let returned = v(loop_out)
+wrdata loop_narrow_10p_voltage.txt forward returned
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 50 10k 3g
+let probe = i(vprobe)
+wrdata loop_narrow_10p_current.txt probe
+
+* wide 10p
+alterparam wide_on = 1
+reset
+save v(loop_in) v(loop_out) i(vprobe)
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 50 10k 3g
+let forward = v(loop_in)
+let returned = v(loop_out)
+wrdata loop_wide_10p_voltage.txt forward returned
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 50 10k 3g
+let probe = i(vprobe)
+wrdata loop_wide_10p_current.txt probe
+.endc
+.end
