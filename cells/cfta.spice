@@ -69,10 +69,14 @@ xzn2nc zn2 vbnc zn2nm vss sg13_lv_nmos w=8u l=0.2u ng=4
 * transconductor pair and tail
 xtailsrc tailsrcm pbias rail vdd sg13_lv_pmos w=4u l=0.5u     ; one pu unit feeds the local tail diode
 xtailsrcc tailg pcas tailsrcm vdd sg13_lv_pmos w=4u l=0.2u
-xtaildiodec tailg fref tailgm vss sg13_lv_nmos w=1u l=1u       ; cascode on fref, as the tail's, so both drains match in either range
-xtaildiode tailgm tailg vss vss sg13_lv_nmos w=2u l=0.5u       ; one nu unit
-xtailc tail fref tailm vss sg13_lv_nmos w=7u l=1u ng=7         ; Vgs 0.1 V above the pair's keeps it saturated
-xtail tailm tailg vss vss sg13_lv_nmos w=14u l=0.5u ng=7       ; It plus the cascode gate unit, seven nu units
+xtaildiodec tailg tcas tailgm vss sg13_lv_nmos w=4u l=1u      ; cascodes at W/L 4 sit about 0.12 V below tcas
+xtaildiode tailgm tailg vss vss sg13_lv_nmos w=1u l=0.5u       ; one unit at W/L 2, so its Vgs clears the cascode's drain
+xtailc tail tcas tailm vss sg13_lv_nmos w=28u l=1u ng=7
+xtail tailm tailg vss vss sg13_lv_nmos w=7u l=0.5u ng=7        ; It plus the cascode gate unit, seven units at the diode's drain voltage
+xtcassrc tcassrcm pbias rail vdd sg13_lv_pmos w=4u l=0.5u      ; one pu unit
+xtcassrcc tcas pcas tcassrcm vdd sg13_lv_pmos w=4u l=0.2u
+xtcas tcas tcas vss vss sg13_lv_nmos w=0.5u l=2u               ; W/L 1/4, sixteen times the cascodes' density
+xwire_tcas tcas vss cparasitic c=10f
 xparktailg tailg enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpairp pd1 z tail vss sg13_lv_nmos w=80u l=0.25u ng=16        ; W/L 320 keeps 15 uA deep in weak inversion
 xpairn pd2 fref tail vss sg13_lv_nmos w=80u l=0.25u ng=16
