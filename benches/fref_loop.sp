@@ -46,7 +46,7 @@ vap iap ap_load dc 0
 gap ap_load fref_copy ap_load fref_copy 0.5m
 cap iap 0 0.2p
 
-* external load on fref: the next stage's reference and its wiring
+* external load on fref, the next stage's reference and its wiring
 cexternal fref 0 {fref_load}
 
 * the filter as biquad joins it, with the buffer's loop opened
@@ -54,7 +54,7 @@ xbias vddb_dut 0 en wide iref enb vbn vbnc ibuf bias
 xcore vdd_dut 0 enb fref vbn vbnc iin ilp ibp ibpn ihp ibr iap core
 xbuffer vdd_dut 0 enb ibuf fref loop_in loop_out fref_buffer
 
-* Tian probe: a voltage source in series at the break, and a current into its driven side
+* Tian probe, a series voltage source at the break and a current into its driving side
 vprobe loop_in loop_out dc 0 ac 1
 iprobe 0 loop_out dc 0 ac 0
 
@@ -63,7 +63,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* wide 0p
+* wide range, nothing on fref
 save v(loop_in) v(loop_out) i(vprobe)
 alter vprobe ac = 1
 alter iprobe ac = 0
@@ -77,7 +77,7 @@ ac dec 50 10k 3g
 let probe = i(vprobe)
 wrdata loop_wide_0p_current.txt probe
 
-* narrow 0p
+* narrow range, nothing on fref
 alterparam wide_on = 0
 reset
 save v(loop_in) v(loop_out) i(vprobe)
@@ -93,7 +93,7 @@ ac dec 50 10k 3g
 let probe = i(vprobe)
 wrdata loop_narrow_0p_current.txt probe
 
-* narrow 10p
+* narrow range, 10 pF on fref
 alterparam fref_load = 10p
 reset
 save v(loop_in) v(loop_out) i(vprobe)
@@ -109,7 +109,7 @@ ac dec 50 10k 3g
 let probe = i(vprobe)
 wrdata loop_narrow_10p_current.txt probe
 
-* wide 10p
+* wide range, 10 pF on fref
 alterparam wide_on = 1
 reset
 save v(loop_in) v(loop_out) i(vprobe)

@@ -69,13 +69,13 @@ xzn2nc zn2 vbnc zn2nm vss sg13_lv_nmos w=8u l=0.2u ng=4
 * transconductor pair and tail
 xtailsrc tailsrcm pbias rail vdd sg13_lv_pmos w=4u l=0.5u     ; one pu unit feeds the local tail diode
 xtailsrcc tailg pcas tailsrcm vdd sg13_lv_pmos w=4u l=0.2u
-xtaildiodec tailg tcas tailgm vss sg13_lv_nmos w=4u l=1u      ; cascodes at W/L 4 sit about 0.12 V below tcas
+xtaildiodec tailg tcas tailgm vss sg13_lv_nmos w=4u l=1u      ; cascodes at W/L 4 sit about 0.08 V below tcas
 xtaildiode tailgm tailg vss vss sg13_lv_nmos w=1u l=0.5u       ; one unit at W/L 2, so its Vgs clears the cascode's drain
 xtailc tail tcas tailm vss sg13_lv_nmos w=28u l=1u ng=7
 xtail tailm tailg vss vss sg13_lv_nmos w=7u l=0.5u ng=7        ; It plus the cascode gate unit, seven units at the diode's drain voltage
 xtcassrc tcassrcm pbias rail vdd sg13_lv_pmos w=4u l=0.5u      ; one pu unit
 xtcassrcc tcas pcas tcassrcm vdd sg13_lv_pmos w=4u l=0.2u
-xtcas tcas tcas vss vss sg13_lv_nmos w=0.5u l=2u               ; W/L 1/4, sixteen times the cascodes' density
+xtcas tcas tcas vss vss sg13_lv_nmos w=1u l=1u                ; four times the cascodes' density
 xwire_tcas tcas vss cparasitic c=10f
 xparktailg tailg enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpairp pd1 z tail vss sg13_lv_nmos w=80u l=0.25u ng=16        ; W/L 320 keeps 15 uA deep in weak inversion
@@ -88,20 +88,20 @@ xcassrc cassrcm pbias rail vdd sg13_lv_pmos w=4u l=0.5u        ; one pu unit, re
 xcassrcc casg pcas cassrcm vdd sg13_lv_pmos w=4u l=0.2u
 xcasdiode casg casg tail vss sg13_lv_nmos w=1u l=1u            ; Vgs 0.13 V above the cascodes' sets the pair's Vds
 xwire_casg casg vss cparasitic c=10f
-xload1 load1m d1 rail vdd sg13_lv_pmos w=3u l=0.2u           ; It/2 at gm/Id near 12, small for the node pole
+xload1 load1m d1 rail vdd sg13_lv_pmos w=6u l=0.2u ng=2           ; It/2 at gm/Id near 12, small for the node pole
 xload1c d1 pcas load1m vdd sg13_lv_pmos w=12u l=0.2u ng=3
-xload2 load2m d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xload2 load2m d2 rail vdd sg13_lv_pmos w=6u l=0.2u ng=2
 xload2c d2 pcas load2m vdd sg13_lv_pmos w=12u l=0.2u ng=3
 xwire_tail tail vss cparasitic c=10f
 xwire_d1 d1 vss cparasitic c=10f
 xwire_d2 d2 vss cparasitic c=10f
 
 * nmos diodes for the sinking halves
-xfeed1 feed1m d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xfeed1 feed1m d2 rail vdd sg13_lv_pmos w=6u l=0.2u ng=2
 xfeed1c nd2 pcas feed1m vdd sg13_lv_pmos w=12u l=0.2u ng=3    ; three pc units
 xnd2c nd2 vbnc nd2m vss sg13_lv_nmos w=6u l=0.2u ng=3
 xnd2 nd2m nd2 vss vss sg13_lv_nmos w=2.4u l=0.2u              ; carries the pair's minus half
-xfeed2 feed2m d1 rail vdd sg13_lv_pmos w=3u l=0.2u
+xfeed2 feed2m d1 rail vdd sg13_lv_pmos w=6u l=0.2u ng=2
 xfeed2c nd1 pcas feed2m vdd sg13_lv_pmos w=12u l=0.2u ng=3
 xnd1c nd1 vbnc nd1m vss sg13_lv_nmos w=6u l=0.2u ng=3
 xnd1 nd1m nd1 vss vss sg13_lv_nmos w=2.4u l=0.2u              ; carries the pair's plus half
@@ -109,31 +109,31 @@ xwire_nd1 nd1 vss cparasitic c=10f
 xwire_nd2 nd2 vss cparasitic c=10f
 
 * xp1, plus half sourced, minus half sunk
-xxp1p xp1pm d1 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxp1p xp1pm d1 rail vdd sg13_lv_pmos w=6u l=0.2u ng=2
 xxp1pc xp1 pcas xp1pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
 xxp1n xp1nm nd2 vss vss sg13_lv_nmos w=2.4u l=0.2u
 xxp1nc xp1 vbnc xp1nm vss sg13_lv_nmos w=6u l=0.2u ng=3            ; three nc units
 
 * xp2
-xxp2p xp2pm d1 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxp2p xp2pm d1 rail vdd sg13_lv_pmos w=6u l=0.2u ng=2
 xxp2pc xp2 pcas xp2pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
 xxp2n xp2nm nd2 vss vss sg13_lv_nmos w=2.4u l=0.2u
 xxp2nc xp2 vbnc xp2nm vss sg13_lv_nmos w=6u l=0.2u ng=3
 
 * xn1, minus half sourced, plus half sunk
-xxn1p xn1pm d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxn1p xn1pm d2 rail vdd sg13_lv_pmos w=6u l=0.2u ng=2
 xxn1pc xn1 pcas xn1pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
 xxn1n xn1nm nd1 vss vss sg13_lv_nmos w=2.4u l=0.2u
 xxn1nc xn1 vbnc xn1nm vss sg13_lv_nmos w=6u l=0.2u ng=3
 
 * xn2
-xxn2p xn2pm d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxn2p xn2pm d2 rail vdd sg13_lv_pmos w=6u l=0.2u ng=2
 xxn2pc xn2 pcas xn2pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
 xxn2n xn2nm nd1 vss vss sg13_lv_nmos w=2.4u l=0.2u
 xxn2nc xn2 vbnc xn2nm vss sg13_lv_nmos w=6u l=0.2u ng=3
 
 * xn3
-xxn3p xn3pm d2 rail vdd sg13_lv_pmos w=3u l=0.2u
+xxn3p xn3pm d2 rail vdd sg13_lv_pmos w=6u l=0.2u ng=2
 xxn3pc xn3 pcas xn3pm vdd sg13_lv_pmos w=12u l=0.2u ng=3
 xxn3n xn3nm nd1 vss vss sg13_lv_nmos w=2.4u l=0.2u
 xxn3nc xn3 vbnc xn3nm vss sg13_lv_nmos w=6u l=0.2u ng=3

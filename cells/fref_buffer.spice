@@ -1,33 +1,50 @@
 .subckt fref_buffer vdd vss enb bias fref loop_in loop_out
 
 * local enable
-xenp en enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; static level, minimum size
+xenp en enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u                 ; static level, minimum size
 xenn en enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xswitch rail enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2          ; 410 uA peak at enable, 37 nA off at the fast corner
 
-* level: the bias current through a follower replica and the nmos diode
-xlevel nbias nbias bias bias sg13_lv_pmos w=40u l=0.2u ng=10   ; ten follower fingers at 5 uA, the follower's density
-xdiode nbias nbias vss vss sg13_lv_nmos w=16u l=2u ng=4        ; four units of 1.25 uA in weak inversion, low drain headroom
-xsink x nbias vss vss sg13_lv_nmos w=88u l=2u ng=22            ; 22 units, 27.5 uA: the most that fref can sink
+* level, the bias current in a diode near its zero-temperature-coefficient point
+xref bias bias vss vss sg13_lv_nmos w=1u l=2u                    ; 5 uA at Vgs 0.48 V, within 40 mV over the corners
+xsinkp pbias bias vss vss sg13_lv_nmos w=1u l=8u                 ; about 1.6 uA, long so that the lines below cost little
+
+* weak-inversion line for the low sinks
+xpdiode pbias pbias rail vdd sg13_lv_pmos w=2u l=2u                ; 1.6 uA, long for matching with the source beside it
+xpsource nbias pbias rail vdd sg13_lv_pmos w=2u l=2u             ; one to one
+xdiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u                ; one unit of 1.6 uA, weak inversion for 0.1 V of drain margin at the slow corner
+xsinkb gate nbias vss vss sg13_lv_nmos w=4u l=1u ng=2            ; two units, 3.2 uA for the gate follower
+xsink x nbias vss vss sg13_lv_nmos w=38u l=1u ng=19              ; 19 units, 31 uA, so fref sinks 26 uA at the slow corner
+
+* follower gate, a Vgs below the level
+xshift rail bias gate vss sg13_lv_nmos w=32u l=0.5u ng=8         ; source follower, 10 kOhm, so that the gate holds against fref
+xbypass gate vss cap_cmim w=24u l=24u                            ; 0.86 pF, ten times the follower's gate capacitance to fref
 
 * folded flipped-voltage follower
-xfollower x nbias fref fref sg13_lv_pmos w=192u l=0.2u ng=48   ; 23 uA deep in weak inversion for a low Vsg, short for a small gate
-xfold loop_out bias x vss sg13_lv_nmos w=10u l=0.5u ng=2        ; common gate at the level, holds the follower's drain a Vgs below fref
-xswitch rail enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2        ; 180 uA at enable with under 40 mV drop, 30 nA off at the fast corner
-xmirror loop_out loop_out rail vdd sg13_lv_pmos w=4u l=0.3u     ; one unit, 4.6 uA
-xoutput fref loop_in rail vdd sg13_lv_pmos w=16u l=0.3u ng=4    ; four units: loop gain of 4, and 4 x 27.5 uA to lift fref at enable
+xfollower x gate fref fref sg13_lv_pmos w=192u l=0.2u ng=48      ; 25 uA deep in weak inversion for a low Vsg, short for a small gate
+xfold loop_out fref x vss sg13_lv_nmos w=4u l=0.5u               ; common gate on fref, so x sits a Vgs below fref at every corner
+xkick loop_out bias x vss sg13_lv_nmos w=4u l=0.5u               ; carries the fold while fref starts from vss, 0.2 uA after
+xmirror loop_out loop_out rail vdd sg13_lv_pmos w=4u l=0.3u      ; one unit, about 5 uA
+xoutput fref loop_in rail vdd sg13_lv_pmos w=16u l=0.3u ng=4     ; four units, for a loop gain of 3.2 and four times the sink to lift fref
+xcomp fref vss cap_cmim w=36u l=36u                             ; 1.9 pF keeps the margin above 60 degrees with nothing outside
 
 * parking when disabled
+xparkrail rail enb vss vss sg13_lv_nmos w=0.5u l=0.13u           ; parking devices carry leakage only, minimum size
 xparkbias bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xparknbias nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xparkgate gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xparkx x enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xparkfref fref enb vss vss sg13_lv_nmos w=2u l=0.13u           ; discharges fref, n1 and n2 at disable
-xparkloop loop_out en rail vdd sg13_lv_pmos w=0.5u l=0.13u      ; to the switched rail, so no path from vdd bypasses the switch
+xparkfref fref enb vss vss sg13_lv_nmos w=2u l=0.13u             ; discharges fref and its load at disable
+xparkpbias pbias en rail vdd sg13_lv_pmos w=0.5u l=0.13u
+xparkloop loop_out en rail vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * estimated wire loads
 xwire_fref fref vss cparasitic c=50f
 xwire_x x vss cparasitic c=10f
 xwire_loop loop_out vss cparasitic c=10f
+xwire_gate gate vss cparasitic c=10f
 xwire_bias bias vss cparasitic c=10f
-xwire_nbias nbias vss cparasitic c=20f
+xwire_nbias nbias vss cparasitic c=10f
+xwire_rail rail vss cparasitic c=20f
 
 .ends fref_buffer
