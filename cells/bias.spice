@@ -11,11 +11,11 @@ xrefsw refs enb vddb vddb sg13_lv_pmos w=16u l=0.13u        ; same drop per unit
 xref refm iref refs vddb sg13_lv_pmos w=32u l=0.5u ng=8      ; eight units at 1.25 uA, the narrow density
 xrefc iref vbpc refm vddb sg13_lv_pmos w=32u l=0.2u ng=8     ; cascode keeps the pin near vddb - Vsg
 
-* scaled line current, 2.2 uA narrow and 9.7 uA wide
+* scaled line current, 2.1 uA narrow and 9.6 uA wide
 xlinesw linee enb vddb vddb sg13_lv_pmos w=4u l=0.13u         ; each group has its own switches, so no drop is shared
 xlinekeep lines vss linee vddb sg13_lv_pmos w=4u l=0.13u      ; always on, matches the drop of a range switch
-xline linem iref lines vddb sg13_lv_pmos w=7u l=0.5u ng=2     ; 1.75 units, so wide is 4.43 times narrow and offsets the lower gm/Id of the pairs when wide
-xlinec vbn vbpc linem vddb sg13_lv_pmos w=7u l=0.2u ng=2
+xline linem iref lines vddb sg13_lv_pmos w=6.8u l=0.5u ng=2   ; 1.7 units, so wide is 4.5 times narrow and offsets the lower gm/Id of the pairs when wide
+xlinec vbn vbpc linem vddb sg13_lv_pmos w=6.8u l=0.2u ng=2
 xline1sw line1e enb vddb vddb sg13_lv_pmos w=4u l=0.13u       ; wide adds three unit pairs
 xline1wide line1s wideb line1e vddb sg13_lv_pmos w=4u l=0.13u
 xline1 line1m iref line1s vddb sg13_lv_pmos w=8u l=0.5u ng=2
