@@ -23,10 +23,11 @@ xmirror_out iref_low iref_top 0 0 sg13_lv_nmos w=4u l=2u
 
 * signal source
 .param signal = 1u
+.param source_cap = 0.3p
 .csparam signal = signal
 isignal fref_copy iin dc 0 ac {signal}
 gsource iin fref_copy iin fref_copy 1u
-csource iin fref_copy 0.3p
+csource iin fref_copy {source_cap}
 efref fref_copy 0 fref 0 1
 
 * next-stage loads
@@ -55,12 +56,20 @@ xdut vdd_dut vddb_dut 0 en wide iref iin fref ilp ibp ibpn ihp ibr iap biquad
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vlp) i(vbp)
+save i(vlp) i(vbp) @n.xdut.xcore.xcfta1.xpairp.nsg13_lv_nmos[gm] @n.xdut.xcore.xcfta1.xpairp.nsg13_lv_nmos[ids]
+
+* gm/Id of the CFTA1 pair device in each range
+op
+let pair_gm_id = @n.xdut.xcore.xcfta1.xpairp.nsg13_lv_nmos[gm]/@n.xdut.xcore.xcfta1.xpairp.nsg13_lv_nmos[ids]
+echo "pair_gm_id_wide = $&pair_gm_id"
 ac dec 200 10k 1g
 let lp = i(vlp)/signal
 let bp = i(vbp)/signal
 wrdata ac_wide.txt lp bp
 alter vwide dc=0
+op
+let pair_gm_id = @n.xdut.xcore.xcfta1.xpairp.nsg13_lv_nmos[gm]/@n.xdut.xcore.xcfta1.xpairp.nsg13_lv_nmos[ids]
+echo "pair_gm_id_narrow = $&pair_gm_id"
 ac dec 200 10k 1g
 let lp = i(vlp)/signal
 let bp = i(vbp)/signal

@@ -3,6 +3,7 @@ cuatro-biquad wake-up from the enable edge with a DC input, both ranges
 
 .param wide_level = {vdd}
 .param input_level = 10u
+.param fref_load = 1f
 
 * supplies
 vsupply vdd 0 dc {vdd}
@@ -29,6 +30,9 @@ isignal fref_copy iin dc {input_level}
 gsource iin fref_copy iin fref_copy 1u
 csource iin fref_copy 0.3p
 efref fref_copy 0 fref 0 1
+
+* next stage's reference on fref
+cfref_load fref 0 {fref_load}
 
 * next-stage loads
 vlp ilp lp_load dc 0

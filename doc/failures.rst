@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure below was met while the first transistor cut was brought up at the typical corner. The figures come from ngspice runs of the block with an ideal 0.60 V fref, before the fref buffer existed, unless a section says otherwise.
+Each failure below was met while the first transistor cut was brought up. Unless a section names a signoff run, its figures come from plain ngspice runs of the bias distributor and core at the typical corner with an ideal 0.60 V fref, made before the fref buffer existed. Those decks were scratch work and are not kept in the project.
 
 Follower input lost 7% of the signal to its own bias source
 ------------------------------------------------------------
@@ -55,6 +55,55 @@ Fix. A switch at the foot of the stack opens it while disabled. The disabled vdd
 Source capacitance at iin moves the pole
 ----------------------------------------
 
-Cause. f3 is inside the damping loop, and Rf is near 3 kOhm in the wide range. With 2 pF at iin the wide pole rose from 7.9 to 9.7 MHz and Q from 1.04 to 1.32, and 5 pF made the loop nearly unstable (Q of 4).
+Cause. f3 is inside the damping loop, and Rf is near 3 kOhm in the wide range. The run ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at source_cap=2p,5p`` gave a wide pole of 9.26 MHz with Q of 1.37 at 2 pF, and Q of 4.4 at 5 pF, against 7.68 MHz and 1.05 with the bench's 0.3 pF.
 
 Fix, open. The pin table limits the source capacitance at iin to 0.5 pF. A regulated follower input that lowers Rf is the planned fix, and the case stays listed as pending.
+
+The narrow pole ran 42% high at the fast corner
+-----------------------------------------------
+
+Cause. The tail cascode took its gate from fref. At the fast corner in the narrow range the local tail diode's Vgs fell to 0.20 V, below its cascode's drain, so that cascode left saturation and the tail ran 12% above its units. ``signoff sim signoff/cuatro_biquad.toml ac --corner tt,slow,fast --samples 0`` read 2.80 MHz narrow at fast.
+
+Fix. The tail cascodes take their gate from a diode of four times their density, so both tail drains sit about 0.09 V above vss. The same run then read 1.57, 1.90 and 2.47 MHz narrow at slow, typical and fast.
+
+Pair cascodes in triode at the slow corner
+------------------------------------------
+
+Cause. The PMOS loads of the pair needed 0.62 V of Vsg at the slow corner, so the pair cascodes kept only 0.06 V and the LP THD read 2.9% there.
+
+Fix. The pair-side PMOS mirrors are twice as wide. ``signoff sim signoff/cuatro_biquad.toml thd --corner slow --samples 0`` then read 1.02 to 1.09%, and the row is still open.
+
+Burst read the high tone too low
+--------------------------------
+
+Cause. Gear integration damps fast tones, so at a 1 ns step the 32 MHz tone read 0.26 dB low against .ac, which flattered the selectivity.
+
+Fix. The wide burst run uses a 0.25 ns step (0.03 dB error) and the narrow run 1 ns.
+
+fref buffer follower gate pulled along by fref
+----------------------------------------------
+
+Cause. The follower's gate was fed from a replica chain of about 128 kOhm, so fref dragged it through the gate capacitance. The loop margin fell to 35 degrees and the output impedance rose to 3.7 kOhm at 10 MHz.
+
+Fix. A source follower of about 10 kOhm drives the gate, with a MIM bypass of ten times the gate capacitance.
+
+fref level spread with the corners
+----------------------------------
+
+Cause. A level made of a weak-inversion NMOS Vgs plus the follower's Vsg spread fref from 0.42 V at fast to 0.71 V at slow, which broke the core's upper stacks at slow and its tail at fast.
+
+Fix. The level comes from a diode near its zero-temperature-coefficient point, and the source follower's Vgs cancels part of the follower's Vsg. fref now lies between 0.57 and 0.65 V over the corners and crossings.
+
+fref buffer dead at enable
+--------------------------
+
+Cause. With the common gate on fref, the fold stayed off while fref started at vss, so the loop never started.
+
+Fix. A small common-gate device gated by the level starts the fold and then carries about 0.2 uA.
+
+fref buffer margin with no external load
+----------------------------------------
+
+Cause. The buffer alone had been checked with 2 pF of strays, but the core loads fref with less, and the margin with nothing outside fell to 59 to 63 degrees in the filter.
+
+Fix. A 1.9 pF MIM on fref. The fref_loop bench reads at least 75 degrees at the three corners, with and without 10 pF outside.
