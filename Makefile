@@ -1,5 +1,6 @@
 CONFIG := signoff/cuatro_biquad.toml
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
 .PHONY: all test unit signoff pending clean
 
@@ -12,7 +13,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
 	@echo "signoff/pending:"
