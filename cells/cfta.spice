@@ -18,16 +18,14 @@ xwire_pbias pbias vss cparasitic c=30f
 xwire_pcas pcas vss cparasitic c=30f
 
 * common-gate line from a quarter-current replica of the input device
-xrepsrc reps pbias rail vdd sg13_lv_pmos w=4u l=0.5u            ; one pu unit, Ib/4
-xrepsrcc fref pcas reps vdd sg13_lv_pmos w=4u l=0.2u
+xrepsrc fref pbias rail vdd sg13_lv_pmos w=4u l=0.5u            ; one pu unit, Ib/4, as the input source
 xrep cg cg fref fref sg13_lv_pmos w=5u l=0.3u                 ; a quarter of the input device, same density
 xrepsink cg vbn vss vss sg13_lv_nmos w=2u l=0.5u              ; one nu unit, Ib/4
 xparkcg cg enb vss vss sg13_lv_nmos w=0.5u l=0.13u            ; lets an input current flow to vss when disabled
 xwire_cg cg vss cparasitic c=10f
 
 * follower input branch
-xinsrc ins pbias rail vdd sg13_lv_pmos w=16u l=0.5u ng=4        ; Ib, four pu units
-xinsrcc f pcas ins vdd sg13_lv_pmos w=16u l=0.2u ng=4
+xinsrc f pbias rail vdd sg13_lv_pmos w=16u l=0.5u ng=4          ; Ib, four pu units, uncascoded so that f keeps its swing at the slow corner
 xcg dn cg f f sg13_lv_pmos w=20u l=0.3u ng=4                  ; gm/Id near 17 at 20 uA gives Rf under 3 kOhm
 xdnc dn vbnc dnm vss sg13_lv_nmos w=8u l=0.2u ng=4             ; wide-swing input matches the copies' drain voltage
 xdn dnm dn vss vss sg13_lv_nmos w=3.2u l=0.2u ng=2             ; Ib+If at gm/Id near 16, small for the node pole
