@@ -13,13 +13,13 @@ xcfta3 vdd vss enb fref vbn vbnc iin f2 vss ibr iap vss vss vss vss vss cfta
 
 * c1 and c2, bottom plates on fref; four units each for a common-centroid array
 xc1a n1 fref cap_cmim w=39.4u l=39.4u                            ; c1 c2 product sets the pole, 9.3 pF with 7.8 pF
-xc1b n1 fref cap_cmim w=39.4u l=39.4u
-xc1c n1 fref cap_cmim w=39.4u l=39.4u
-xc1d n1 fref cap_cmim w=39.4u l=39.4u
+xc1b n1 fref cap_cmim w=39.4u l=39.4u                          ; unit of c1
+xc1c n1 fref cap_cmim w=39.4u l=39.4u                          ; unit of c1
+xc1d n1 fref cap_cmim w=39.4u l=39.4u                          ; unit of c1
 xc2a n2 fref cap_cmim w=36.0u l=36.0u                            ; c2 over c1 of 0.84 centres Q against the loops' excess phase
-xc2b n2 fref cap_cmim w=36.0u l=36.0u
-xc2c n2 fref cap_cmim w=36.0u l=36.0u
-xc2d n2 fref cap_cmim w=36.0u l=36.0u
+xc2b n2 fref cap_cmim w=36.0u l=36.0u                          ; unit of c2
+xc2c n2 fref cap_cmim w=36.0u l=36.0u                          ; unit of c2
+xc2d n2 fref cap_cmim w=36.0u l=36.0u                          ; unit of c2
 
 * estimated wire loads
 xwire_n1 n1 vss cparasitic c=40f

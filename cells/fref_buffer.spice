@@ -2,7 +2,7 @@
 
 * local enable
 xenp en enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u                 ; static level, minimum size
-xenn en enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xenn en enb vss vss sg13_lv_nmos w=0.3u l=0.13u                ; pulls enb low within a few ns
 xswitch rail enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2          ; 410 uA peak at enable, 37 nA off at the fast corner
 
 * level, the bias current in a diode near its zero-temperature-coefficient point
@@ -30,13 +30,13 @@ xcomp fref vss cap_cmim w=36u l=36u                             ; 1.9 pF keeps t
 
 * parking when disabled
 xparkrail rail enb vss vss sg13_lv_nmos w=0.5u l=0.13u           ; parking devices carry leakage only, minimum size
-xparkbias bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xparknbias nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xparkgate gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xparkx x enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xparkbias bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u         ; minimum size, only parks a node
+xparknbias nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u       ; minimum size, only parks a node
+xparkgate gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u         ; minimum size, only parks a node
+xparkx x enb vss vss sg13_lv_nmos w=0.5u l=0.13u               ; minimum size, only parks a node
 xparkfref fref enb vss vss sg13_lv_nmos w=2u l=0.13u             ; discharges fref and its load at disable
-xparkpbias pbias en rail vdd sg13_lv_pmos w=0.5u l=0.13u
-xparkloop loop_out en rail vdd sg13_lv_pmos w=0.5u l=0.13u
+xparkpbias pbias en rail vdd sg13_lv_pmos w=0.5u l=0.13u       ; minimum size, only parks a node
+xparkloop loop_out en rail vdd sg13_lv_pmos w=0.5u l=0.13u     ; minimum size, only parks a node
 
 * estimated wire loads
 xwire_fref fref vss cparasitic c=50f
