@@ -17,7 +17,7 @@ The plan was reviewed twice by reading and hand calculation, before any circuit 
      - thd bench, row lp_thd at every corner.
    * - Both ranges could not be centred, because gm/Id rises as the current falls fourfold.
      - serious
-     - Poles centred near 7.6 and 2.0 MHz. The narrow line current is 1.63 units against 7.63 wide (4.7 times), which offsets the pairs' lower effective gm/Id when wide.
+     - Poles centred near 7.6 and 2.0 MHz. The narrow line current is 1.7 units against 7.7 wide (4.5 times), which offsets the pairs' lower effective gm/Id when wide. The pairs are cascoded from a diode above the tail, so their drains no longer follow the supply.
      - ac bench, rows lp_pole_wide, lp_pole_narrow and pole_ratio.
    * - f0 read at the LP -90 degree point is not the pole.
      - serious
@@ -25,7 +25,7 @@ The plan was reviewed twice by reading and hand calculation, before any circuit 
      - measure tests (a biquad with added delay reads back within 1%), ac rows.
    * - Excess phase of the mirror chain lifts Q to 1.26 to 1.5.
      - serious
-     - Signal mirrors at L = 0.2 um with wide-swing cascode inputs, and Q centred by C2/C1 = 0.85 with C1 C2 held.
+     - Signal mirrors at L = 0.2 um with wide-swing cascode inputs, and Q centred by C2/C1 = 0.84 with C1 C2 held. Larger mirrors for the mismatch rows raise Q again, see the attempts on LP gain under mismatch.
      - ac rows bp_q_wide and bp_q_narrow.
    * - The bias start-up rows could not settle on the whole supply current.
      - serious
@@ -37,7 +37,7 @@ The plan was reviewed twice by reading and hand calculation, before any circuit 
      - wakeup bench, rows wakeup_wide and wakeup_narrow, fref_loop row buffer_pm.
    * - Parked gates leave the tails leaking at the fast corner.
      - serious
-     - A minimum-length header in every CFTA and a switch in every distributor branch.
+     - A minimum-length header in every CFTA and the buffer, and a switch in every distributor branch. The disabled current is about 0.64 uA at the fast corner, over the 0.3 uA budget and under the 1 uA limit, and most of it is the headers' off current.
      - supply bench, row idd_off.
    * - The noise budget counted one follower of three, and the bench load's noise.
      - minor
@@ -61,13 +61,13 @@ The plan was reviewed twice by reading and hand calculation, before any circuit 
      - fref_loop and ac at the slow corner.
    * - Source capacitance at iin moves the pole. With Rf near 3 kOhm, 2 pF of source capacitance lags the damping loop.
      - serious
-     - Confirmed. The pin table limits the source capacitance at iin to 0.5 pF for now. A regulated follower input that lowers Rf is the planned fix and is not built.
-     - Own rows lp_pole_wide_csource and bp_q_wide_csource (ac at 2 pF), open.
+     - Confirmed: 2 pF gives a wide pole of 9.26 MHz and Q of 1.37 at typical. The pin table limits the source capacitance at iin to 0.5 pF, and own rows hold pole and Q at none and at 0.5 pF. A regulated follower input that lowers Rf is the fix for larger sources and is not built.
+     - Own rows lp_pole_wide_source, lp_pole_narrow_source, bp_q_wide_source and bp_q_narrow_source; the 2 pF case is listed as open.
    * - fref is offered to the next stage but no bench loads it, and the buffer loop sees about 2 pF, not 17 pF.
      - serious
-     - The pin table limits the external load on fref to 10 pF. fref_loop runs with no external load and with 10 pF.
-     - fref_loop bench.
+     - Confirmed for the load, which is strays only. The pin table limits the external load on fref to 10 pF, fref carries a 1.9 pF MIM of its own, and fref_loop runs with no external load and with 10 pF in both ranges. Own rows run the wake-up with 10 pF on fref.
+     - fref_loop bench, row buffer_pm, own rows wakeup_wide_fref_load and wakeup_narrow_fref_load.
    * - A plain flipped-voltage follower cannot hold 0.60 V over the supply range.
      - serious
-     - Folded flipped-voltage follower with a common-gate stage between the follower's drain and the output device's gate.
+     - Folded flipped-voltage follower with a common-gate stage between the follower's drain and the output device's gate, sized so that every device keeps at least 0.11 V of saturation margin at the slow corner and fref stays between 0.57 and 0.65 V.
      - fref_loop and wakeup at every corner.

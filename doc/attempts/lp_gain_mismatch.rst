@@ -1,0 +1,30 @@
+LP gain under mismatch
+======================
+
+The rows lp_gain_wide_mismatch and lp_gain_narrow_mismatch hold the LP gain at a tenth of the pole within 1 dB in each of 30 fixed-seed mismatch samples at the typical corner. The DC gain is α3 γn1/γp1, so it rests on the ratios of the follower mirrors of CFTA3 and the output mirrors of CFTA1. In the narrow range these mirrors carry a quarter of the current, move into weak inversion, and turn a threshold offset into a larger current error. Each attempt below changed only the signal mirrors of the CFTA (the input and positive-side diodes of the follower, the pair loads, the feeds and diodes of the sinking halves, and every output copy) and was judged with ``signoff sim signoff/cuatro_biquad.toml ac --corner tt -j 6``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Mirror devices
+     - Wide range
+     - Narrow range
+     - Other effect
+   * - 1
+     - L = 0.2 um, 0.5 to 1.2 um2 each, sized for node poles above 300 MHz
+     - -1.63 to 1.15 dB, 5 of 30 outside
+     - -2.17 to 2.49 dB, 13 of 30 outside
+     - Q 1.05 wide and 0.96 narrow at typical
+   * - 2
+     - L = 0.28 um, W 1.4 times, area 2 times
+     - -1.49 to 1.13 dB, 4 of 30 outside
+     - -2.23 to 2.28 dB, 10 of 30 outside
+     - wide Q rose to 1.12 at typical
+   * - 3
+     - L = 0.4 um, W 2 times, area 4 times
+     - -1.10 to 0.82 dB, 1 of 30 outside
+     - -1.59 to 1.71 dB, 7 of 30 outside
+     - wide Q rose to 1.23 at typical, over the 1.2 limit
+
+Attempt 1 is the design as it stands. Attempts 2 and 3 were not kept. Four times the area halved the spread of the wide range only in part and still left the narrow range far outside, while the larger gates lowered the node poles enough to push the wide Q over its limit. Meeting both rows needs mirror errors that do not grow in weak inversion, for instance mirrors held in strong inversion by a range-switched width, together with a Q budget that absorbs the slower nodes. That is a change of the CFTA's structure and is not made yet, so both rows stay open.
