@@ -2,7 +2,7 @@
 
 * local enable
 xenp en enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u                 ; static level, minimum size
-xenn en enb vss vss sg13_lv_nmos w=0.3u l=0.13u                ; pulls enb low within a few ns
+xenn en enb vss vss sg13_lv_nmos w=0.3u l=0.13u                ; drives two parking gates, minimum size
 xswitch rail enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2          ; 410 uA peak at enable, 37 nA off at the fast corner
 
 * level, the bias current in a diode near its zero-temperature-coefficient point

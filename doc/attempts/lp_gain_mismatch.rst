@@ -16,6 +16,11 @@ The rows lp_gain_wide_mismatch and lp_gain_narrow_mismatch hold the LP gain at a
      - -1.63 to 1.15 dB, 5 of 30 outside
      - -2.17 to 2.49 dB, 13 of 30 outside
      - Q 1.05 wide and 0.96 narrow at typical
+   * - 1, later
+     - as attempt 1, after the follower's bias source lost its cascode for the THD row (whole signoff run)
+     - -2.01 to 1.45 dB, 6 of 30 outside
+     - -3.10 to 3.03 dB, 14 of 30 outside
+     - Q 1.08 wide and 0.97 narrow at typical
    * - 2
      - L = 0.28 um, W 1.4 times, area 2 times
      - -1.49 to 1.13 dB, 4 of 30 outside
@@ -27,4 +32,4 @@ The rows lp_gain_wide_mismatch and lp_gain_narrow_mismatch hold the LP gain at a
      - -1.59 to 1.71 dB, 7 of 30 outside
      - wide Q rose to 1.23 at typical, over the 1.2 limit
 
-Attempt 1 is the design as it stands. Attempts 2 and 3 were not kept. Four times the area halved the spread of the wide range only in part and still left the narrow range far outside, while the larger gates lowered the node poles enough to push the wide Q over its limit. Meeting both rows needs mirror errors that do not grow in weak inversion, for instance mirrors held in strong inversion by a range-switched width, together with a Q budget that absorbs the slower nodes. That is a change of the CFTA's structure and is not made yet, so both rows stay open.
+Attempt 1, later, is the design as it stands. That the spread widened when only a bias source changed shows that the DC offsets of the Ib sources, which set the pairs' operating points, count as much as the small-signal mirror ratios. Attempts 2 and 3 were not kept. Four times the area halved the spread of the wide range only in part and still left the narrow range far outside, while the larger gates lowered the node poles enough to push the wide Q over its limit. Meeting both rows needs mirror errors that do not grow in weak inversion, for instance mirrors held in strong inversion by a range-switched width, together with a Q budget that absorbs the slower nodes. That is a change of the CFTA's structure and is not made yet, so both rows stay open.
