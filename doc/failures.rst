@@ -71,7 +71,7 @@ Pair cascodes in triode at the slow corner
 
 Cause. The PMOS loads of the pair needed 0.62 V of Vsg at the slow corner, so the pair cascodes kept only 0.06 V and the LP THD read 2.9% there.
 
-Fix. The pair-side PMOS mirrors are twice as wide. ``signoff sim signoff/cuatro_biquad.toml thd --corner slow --samples 0`` then read 1.02 to 1.09%, and the row is still open.
+Fix. The pair-side PMOS mirrors are twice as wide, and the follower's bias source has no cascode, so f keeps its swing. ``signoff sim signoff/cuatro_biquad.toml thd --corner slow --samples 0`` read 1.02% after the first change and 0.90% after the second. The attempts on LP THD keep each step.
 
 Burst read the high tone too low
 --------------------------------
