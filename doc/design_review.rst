@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice by reading and hand calculation, before any circuit existed. The table keeps every case that held for the plan, the fix that was built, and what covers it now. Severity is the review's own. A case marked open is listed in ``signoff/pending``.
+The plan was reviewed twice by reading and hand calculation, before any circuit existed. The table keeps every case that held for the plan, the fix that was built, and what covers it now. Severity is the review's own. A case marked open is listed in ``signoff/pending``. Figures in the table are from the schematic. The 2 pF case comes from ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at source_cap=2p,5p``, the disabled current and the wake-up with 10 pF on fref from ``signoff run signoff/cuatro_biquad.toml`` on commit af1fd74, and the buffer's margins and fref range from plain ngspice runs of the buffer made while designing, which are not kept.
 
 .. list-table::
    :header-rows: 1

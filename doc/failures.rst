@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure below was met while the first transistor cut was brought up. Unless a section names a signoff run, its figures come from plain ngspice runs of the bias distributor and core at the typical corner with an ideal 0.60 V fref, made before the fref buffer existed. Those decks were scratch work and are not kept in the project.
+Each failure below was met while the first transistor cut was brought up. Every figure is from the schematic, since nothing is drawn or extracted yet. Where a section names a signoff command, the figure comes from that command on the design of that time. The other figures come from plain ngspice runs made while designing, which are not kept in the project: for the CFTA and bias sections, runs of the bias distributor and core at the typical corner with an ideal 0.60 V fref; for the fref buffer sections, runs of the buffer alone and in the filter at the three corners; for the burst section, runs of the burst deck against the ac sweep at typical.
 
 Follower input lost 7% of the signal to its own bias source
 ------------------------------------------------------------

@@ -1,7 +1,7 @@
 LP gain under mismatch
 ======================
 
-The rows lp_gain_wide_mismatch and lp_gain_narrow_mismatch hold the LP gain at a tenth of the pole within 1 dB in each of 30 fixed-seed mismatch samples at the typical corner. The DC gain is α3 γn1/γp1, so it rests on the ratios of the follower mirrors of CFTA3 and the output mirrors of CFTA1. In the narrow range these mirrors carry a quarter of the current, move into weak inversion, and turn a threshold offset into a larger current error. Each attempt below changed only the signal mirrors of the CFTA (the input and positive-side diodes of the follower, the pair loads, the feeds and diodes of the sinking halves, and every output copy) and was judged with ``signoff sim signoff/cuatro_biquad.toml ac --corner tt -j 6``.
+The rows lp_gain_wide_mismatch and lp_gain_narrow_mismatch hold the LP gain at a tenth of the pole within 1 dB in each of 30 fixed-seed mismatch samples at the typical corner. The DC gain is α3 γn1/γp1, so it rests on the ratios of the follower mirrors of CFTA3 and the output mirrors of CFTA1. In the narrow range these mirrors carry a quarter of the current, move into weak inversion, and turn a threshold offset into a larger current error. Each attempt below changed only the signal mirrors of the CFTA (the input and positive-side diodes of the follower, the pair loads, the feeds and diodes of the sinking halves, and every output copy) and was judged on the schematic with ``signoff sim signoff/cuatro_biquad.toml ac --corner tt -j 6``.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The rows lp_gain_wide_mismatch and lp_gain_narrow_mismatch hold the LP gain at a
      - -2.17 to 2.49 dB, 13 of 30 outside
      - Q 1.05 wide and 0.96 narrow at typical
    * - 1, later
-     - as attempt 1, after the follower's bias source lost its cascode for the THD row (whole signoff run)
+     - as attempt 1, after the follower's bias source lost its cascode for the THD row (whole signoff run on commit af1fd74)
      - -2.01 to 1.45 dB, 6 of 30 outside
      - -3.10 to 3.03 dB, 14 of 30 outside
      - Q 1.08 wide and 0.97 narrow at typical

@@ -1,7 +1,7 @@
 LP THD at the slow corner
 =========================
 
-The row lp_thd holds the LP THD at or below 1% for a 10 uA peak input at 1 MHz in the wide range, at every corner. The slow corner (ss, 1.08 V, 0 C) is the hard case, because every stack has the least headroom there. Each attempt was judged with ``signoff sim signoff/cuatro_biquad.toml thd --corner slow --samples 0``, or by a whole ``signoff run`` where the table says so.
+The row lp_thd holds the LP THD at or below 1% for a 10 uA peak input at 1 MHz in the wide range, at every corner. The slow corner (ss, 1.08 V, 0 C) is the hard case, because every stack has the least headroom there. Every figure is from the schematic. Each attempt was judged with ``signoff sim signoff/cuatro_biquad.toml thd --corner slow --samples 0``, or by a whole ``signoff run`` where the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -11,7 +11,7 @@ The row lp_thd holds the LP THD at or below 1% for a 10 uA peak input at 1 MHz i
      - THD at slow
      - Kept
    * - 1
-     - the first cut with uncascoded pairs, tail cascode on fref (whole signoff run)
+     - the first cut with uncascoded pairs, tail cascode on fref (whole signoff run of the working tree, before the changes below were committed)
      - 2.89%
      - no
    * - 2
