@@ -15,10 +15,7 @@ ren en_source en 1k
 vwide wide_source 0 dc {wide_on * vdd}
 rwide wide_source wide 1k
 
-* reference sink
-ireference vdd iref_diode dc {iref}
-xmirror_in iref_diode iref_diode 0 0 sg13_lv_nmos w=4u l=2u
-xmirror_out iref iref_diode 0 0 sg13_lv_nmos w=4u l=2u
+.include reference_sink.inc
 
 * signal source, idle
 isignal fref_copy iin dc 0
@@ -26,32 +23,14 @@ gsource iin fref_copy iin fref_copy 1u
 csource iin fref_copy 0.3p
 efref fref_copy 0 fref 0 1
 
-* next-stage loads
-vlp ilp lp_load dc 0
-glp lp_load fref_copy lp_load fref_copy 0.5m
-clp ilp 0 0.2p
-vbp ibp bp_load dc 0
-gbp bp_load fref_copy bp_load fref_copy 0.5m
-cbp ibp 0 0.2p
-vbpn ibpn bpn_load dc 0
-gbpn bpn_load fref_copy bpn_load fref_copy 0.5m
-cbpn ibpn 0 0.2p
-vhp ihp hp_load dc 0
-ghp hp_load fref_copy hp_load fref_copy 0.5m
-chp ihp 0 0.2p
-vbr ibr br_load dc 0
-gbr br_load fref_copy br_load fref_copy 0.5m
-cbr ibr 0 0.2p
-vap iap ap_load dc 0
-gap ap_load fref_copy ap_load fref_copy 0.5m
-cap iap 0 0.2p
+.include next_stage.inc
 
 * external load on fref, the next stage's reference and its wiring
 cexternal fref 0 {fref_load}
 
 * the filter as biquad joins it, with the buffer's loop opened
-xbias vddb_dut 0 en wide iref enb vbn vbnc ibuf bias
-xcore vdd_dut 0 enb fref vbn vbnc iin ilp ibp ibpn ihp ibr iap core
+xbias vddb_dut 0 en wide iref enb vbn vbnc pcas ibuf bias
+xcore vdd_dut 0 enb fref vbn vbnc pcas iin ilp ibp ibpn ihp ibr iap core
 xbuffer vdd_dut 0 enb ibuf fref loop_in loop_out fref_buffer
 
 * Tian probe, a series voltage source at the break and a current into its driving side

@@ -1,32 +1,48 @@
 .include cfta.spice
 
-.subckt core vdd vss enb fref vbn vbnc iin ilp ibp ibpn ihp ibr iap
+.subckt core vdd vss enb fref vbn vbnc pcas iin ilp ibp ibpn ihp ibr iap
 
-* cfta1, integrator on n1
-xcfta1 vdd vss enb fref vbn vbnc f1 n1 vss vss vss f2 vss ilp vss vss cfta
+* cfta1, integrator on n1, its feedback summed with the input at iin
+* An unused copy is tied to vdd with its nmos cascode gate at vss, so that neither half conducts and it costs no current.
+xcfta1 vdd vss enb vbnc fref vbn vbnc pcas f1 n1 vdd vdd iin ibr iap ilp vdd vss vss vss cfta
 
 * cfta2, integrator on n2 with the band-pass outputs
-xcfta2 vdd vss enb fref vbn vbnc f2 n2 ihp vss vss ibp iap f1 iin ibpn cfta
+xcfta2 vdd vss enb vbnc fref vbn vbnc pcas f2 n2 ihp vdd f1 ibp iap iin ibpn vbnc vss vbnc cfta
 
-* cfta3, input follower; its pair is biased but carries no signal
-xcfta3 vdd vss enb fref vbn vbnc iin f2 vss ibr iap vss vss vss vss vss cfta
+* cfta3, input follower into f2; its pair is switched off
+xcfta3 vdd vss enb vss fref vbn vbnc pcas iin f2 ibr iap vss vss vss vss vss vbnc vbnc vbnc cfta
 
-* c1 and c2, bottom plates on fref; four units each for a common-centroid array
-xc1a n1 fref cap_cmim w=39.4u l=39.4u                            ; c1 c2 product sets the pole, 9.3 pF with 7.8 pF
-xc1b n1 fref cap_cmim w=39.4u l=39.4u                          ; unit of c1
-xc1c n1 fref cap_cmim w=39.4u l=39.4u                          ; unit of c1
-xc1d n1 fref cap_cmim w=39.4u l=39.4u                          ; unit of c1
-xc2a n2 fref cap_cmim w=36.0u l=36.0u                            ; c2 over c1 of 0.84 centres Q against the loops' excess phase
-xc2b n2 fref cap_cmim w=36.0u l=36.0u                          ; unit of c2
-xc2c n2 fref cap_cmim w=36.0u l=36.0u                          ; unit of c2
-xc2d n2 fref cap_cmim w=36.0u l=36.0u                          ; unit of c2
+* c1 and c2, unit mims of one common-centroid array, bottom plates towards fref
+xc1a n1 c1b cap_cmim w=20.42u l=20.42u                  ; sixteen units, c1 c2 sets the pole on the extracted core
+xc1b n1 c1b cap_cmim w=20.42u l=20.42u
+xc1c n1 c1b cap_cmim w=20.42u l=20.42u
+xc1d n1 c1b cap_cmim w=20.42u l=20.42u
+xc1e n1 c1b cap_cmim w=20.42u l=20.42u
+xc1f n1 c1b cap_cmim w=20.42u l=20.42u
+xc1g n1 c1b cap_cmim w=20.42u l=20.42u
+xc1h n1 c1b cap_cmim w=20.42u l=20.42u
+xc1i n1 c1b cap_cmim w=20.42u l=20.42u
+xc1j n1 c1b cap_cmim w=20.42u l=20.42u
+xc1k n1 c1b cap_cmim w=20.42u l=20.42u
+xc1l n1 c1b cap_cmim w=20.42u l=20.42u
+xc1m n1 c1b cap_cmim w=20.42u l=20.42u
+xc1n n1 c1b cap_cmim w=20.42u l=20.42u
+xc1o n1 c1b cap_cmim w=20.42u l=20.42u
+xc1p n1 c1b cap_cmim w=20.42u l=20.42u
+xc2a n2 c2b cap_cmim w=20.42u l=20.42u                  ; ten units, c2 over c1 of 5/8 centres q on the extracted core
+xc2b n2 c2b cap_cmim w=20.42u l=20.42u
+xc2c n2 c2b cap_cmim w=20.42u l=20.42u
+xc2d n2 c2b cap_cmim w=20.42u l=20.42u
+xc2e n2 c2b cap_cmim w=20.42u l=20.42u
+xc2f n2 c2b cap_cmim w=20.42u l=20.42u
+xc2g n2 c2b cap_cmim w=20.42u l=20.42u
+xc2h n2 c2b cap_cmim w=20.42u l=20.42u
+xc2i n2 c2b cap_cmim w=20.42u l=20.42u
+xc2j n2 c2b cap_cmim w=20.42u l=20.42u
 
-* estimated wire loads
-xwire_n1 n1 vss cparasitic c=40f
-xwire_n2 n2 vss cparasitic c=40f
-xwire_f1 f1 vss cparasitic c=30f
-xwire_f2 f2 vss cparasitic c=40f
-xwire_iin iin vss cparasitic c=30f
-xwire_fref fref vss cparasitic c=80f
+* phase lead, zeros near 155 and 260 MHz against the excess phase of the wide range
+xlead1 c1b fref vss rppd w=4u l=1.54u                   ; 100 Ohm, a lead of about 0.05 rad at 8 MHz; more lifts the lp stop band floor over -35 dB
+xlead2 c2b fref vss rppd w=4u l=1.54u                   ; 100 Ohm, the same lead on c2
+
 
 .ends core

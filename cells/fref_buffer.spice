@@ -26,7 +26,11 @@ xfold loop_out fref x vss sg13_lv_nmos w=4u l=0.5u               ; common gate o
 xkick loop_out bias x vss sg13_lv_nmos w=4u l=0.5u               ; carries the fold while fref starts from vss, 0.2 uA after
 xmirror loop_out loop_out rail vdd sg13_lv_pmos w=4u l=0.3u      ; one unit, about 5 uA
 xoutput fref loop_in rail vdd sg13_lv_pmos w=16u l=0.3u ng=4     ; four units, for a loop gain of 3.2 and four times the sink to lift fref
-xcomp fref vss cap_cmim w=36u l=36u                             ; 1.9 pF keeps the margin above 60 degrees with nothing outside
+
+* reservoir for the capacitor currents
+* A large capacitance holds fref above the loop's bandwidth, because C1 and C2 return their currents into fref and the LP output follows it.
+* An NMOS gate is eight times as dense as MIM, and fref stays above 0.57 V at every corner, which keeps its channel inverted.
+xreservoir vss fref vss vss sg13_lv_nmos w=1000u l=2u ng=100     ; 23 pF takes the capacitor currents above the loop's bandwidth, and 2 um keeps the channel near 1 Ohm
 
 * parking when disabled
 xparkrail rail enb vss vss sg13_lv_nmos w=0.5u l=0.13u           ; parking devices carry leakage only, minimum size

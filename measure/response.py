@@ -82,3 +82,13 @@ def phase_crossing(frequency, response, degrees):
     log_frequency = np.log(frequency)
     fraction = (degrees - phase[k - 1]) / (phase[k] - phase[k - 1])
     return float(np.exp(log_frequency[k - 1] + fraction * (log_frequency[k] - log_frequency[k - 1])))
+
+
+def largest_magnitude(frequency, response, low, high):
+    """Largest magnitude from low to high, over the samples between them and the two ends interpolated."""
+    frequency, response = _checked(frequency, response)
+    if not low < high:
+        raise MeasureError(f"the band from {low:.4g} to {high:.4g} Hz is empty")
+    inside = (frequency > low) & (frequency < high)
+    ends = [magnitude_at(frequency, response, edge) for edge in (low, high)]
+    return float(max(ends + list(np.abs(response[inside]))))

@@ -35,6 +35,8 @@ def test_ac_reads_both_ranges(tmp_path):
     assert found["lp_gain_narrow_db"] == pytest.approx(0.043, abs=0.01)
     assert found["pole_ratio"] == pytest.approx(3.8, rel=0.01)
     assert found["lp_phase90_wide_mhz"] < found["f0_wide_mhz"]
+    assert found["lp_stopband_wide_db"] == pytest.approx(-39.96, abs=0.02)
+    assert found["lp_stopband_narrow_db"] == pytest.approx(-39.96, abs=0.02)
 
 
 def test_ac_catches_a_narrow_pole_off_by_two(tmp_path):
@@ -43,6 +45,25 @@ def test_ac_catches_a_narrow_pole_off_by_two(tmp_path):
     assert code == 0, message
     assert found["f0_narrow_mhz"] != pytest.approx(2.0, rel=0.01)
     assert found["pole_ratio"] < 3.6
+
+
+def test_ac_stopband_starts_at_ten_times_the_band_pass_peak(tmp_path):
+    write_ac(tmp_path, 7.6e6, 2.0e6)
+    frequency, _, bp = biquad(2.0e6, 1.0)
+    _, lp, _ = biquad(4.0e6, 1.0)
+    write_wrdata(tmp_path / "ac_narrow.txt", "frequency", frequency, {"lp": lp, "bp": bp})
+    code, found, message = run_post("ac.py", tmp_path)
+    assert code == 0, message
+    assert found["lp_stopband_narrow_db"] == pytest.approx(-27.79, abs=0.02)
+
+
+def test_ac_fails_on_a_sweep_short_of_the_stopband(tmp_path):
+    write_ac(tmp_path, 7.6e6, 2.0e6)
+    frequency, lp, bp = biquad(7.6e6, 1.0, stop=2e8)
+    write_wrdata(tmp_path / "ac_wide.txt", "frequency", frequency, {"lp": lp, "bp": bp})
+    code, found, message = run_post("ac.py", tmp_path)
+    assert code != 0 and "outside the sweep" in message
+    assert "lp_stopband_wide_db" not in found
 
 
 def test_ac_fails_without_the_narrow_run(tmp_path):

@@ -81,3 +81,41 @@ def test_nan_in_response_fails():
     bp[100] = np.nan
     with pytest.raises(MeasureError, match="not finite"):
         response.band_pass_peak(frequency, bp)
+
+
+def test_stopband_of_a_second_order_low_pass():
+    frequency, lp, _ = biquad(7.6e6, 1.0)
+    largest = response.largest_magnitude(frequency, lp, 76e6, 300e6)
+    # a Q = 1 low pass falls monotonically, so the largest gain is at ten times the pole: 1/sqrt(99^2 + 10^2)
+    assert 20 * np.log10(largest) == pytest.approx(-39.957, abs=0.01)
+
+
+def test_stopband_from_half_the_frequency_is_caught():
+    frequency, lp, _ = biquad(7.6e6, 1.0)
+    largest = response.largest_magnitude(frequency, lp, 38e6, 300e6)
+    assert 20 * np.log10(largest) == pytest.approx(-27.79, abs=0.01)
+
+
+def test_stopband_finds_a_peak_inside_the_band():
+    frequency, _, bump = biquad(80e6, 2.0)
+    largest = response.largest_magnitude(frequency, 0.02 * bump, 20e6, 300e6)
+    assert 20 * np.log10(largest) == pytest.approx(20 * np.log10(0.02), abs=0.01)
+
+
+def test_stopband_reads_a_rising_response_at_its_top():
+    frequency, _, _ = biquad(7.6e6, 1.0)
+    rising = 1j * frequency / 1e9
+    largest = response.largest_magnitude(frequency, rising, 76e6, 300e6)
+    assert largest == pytest.approx(0.3, rel=1e-3)
+
+
+def test_stopband_beyond_the_sweep_fails():
+    frequency, lp, _ = biquad(7.6e6, 1.0, stop=2e8)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        response.largest_magnitude(frequency, lp, 76e6, 300e6)
+
+
+def test_empty_stopband_fails():
+    frequency, lp, _ = biquad(40e6, 1.0)
+    with pytest.raises(MeasureError, match="is empty"):
+        response.largest_magnitude(frequency, lp, 400e6, 300e6)
