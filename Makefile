@@ -1,23 +1,77 @@
 CONFIG := signoff/cuatro_biquad.toml
-PYTHON ?= python3
+CORE_CONFIG := signoff/core.toml
+CROSSINGS := crossings/crossings.toml
 JOBS ?= $(shell nproc)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all test unit signoff pending clean
+# the posts that signoff runs call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-all:
+# the layout scripts need the kit's PCells, which load in the kit's Python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+CORE_GDS := build/gds/core.gds
+
+.PHONY: all test unit signoff pending crossings clean layout lvs drc rules
+
+all: $(VENV)/installed layout
 	signoff sim $(CONFIG) ac burst --corner tt
 
-test: unit signoff pending
+test: unit rules lvs signoff pending
 
-unit:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# both configurations simulate the extracted core, so the layout is drawn first
+signoff: $(VENV)/installed layout
+	signoff run $(CORE_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
+
+crossings: $(VENV)/installed
+	signoff run $(CROSSINGS) -j $(JOBS)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py cells/core.spice cells/cfta.spice
+	$(KLAYOUT_PYTHON) layout/core.py
+
+build/lvs/core.cdl: $(VENV)/installed layout/cdl.py cells/core.spice cells/cfta.spice
+	@mkdir -p build/lvs
+	$(PYTHON) layout/cdl.py cells/cfta.spice cells/core.spice > $@
+
+# run_lvs.py exits 0 on a mismatch too, so the verdict is read from its log
+lvs: $(CORE_GDS) build/lvs/core.cdl
+	rm -rf build/lvs/run
+	$(KLAYOUT_PYTHON) $(KIT_TECH)/lvs/run_lvs.py --layout=$(CORE_GDS) --netlist=build/lvs/core.cdl \
+		--run_dir=build/lvs/run --topcell=core > build/lvs/run.log 2>&1 || (tail -20 build/lvs/run.log; exit 1)
+	@grep -q "Congratulations! Netlists match." build/lvs/run.log || \
+		(grep "ERROR" build/lvs/run.log | tail -20; echo "lvs: the layout does not match cells/core.spice"; exit 1)
+	@echo "lvs: the layout matches cells/core.spice"
+
+drc: $(CORE_GDS)
+	rm -rf build/drc
+	$(KLAYOUT_PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$(CORE_GDS) --topcell=core --run_dir=build/drc \
+		--mp=1 --density_thr=1 --no_density > build/drc.log 2>&1 || (grep "ERROR" build/drc.log; exit 1)
+	@echo "drc: clean"
+
+rules: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/latchup.py $(CORE_GDS) core
+	$(KLAYOUT_PYTHON) layout/wide_spacing.py $(CORE_GDS) core
+
+doc/core_layout.png: $(CORE_GDS) layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $(CORE_GDS) $@
 
 clean:
 	rm -rf build
