@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure below was met while the first transistor cut was brought up. Every figure is from the schematic, since nothing is drawn or extracted yet. Where a section names a signoff command, the figure comes from that command on the design of that time. The other figures come from plain ngspice runs made while designing, which are not kept in the project: for the CFTA and bias sections, runs of the bias distributor and core at the typical corner with an ideal 0.60 V fref; for the fref buffer sections, runs of the buffer alone and in the filter at the three corners; for the burst section, runs of the burst deck against the ac sweep at typical.
+Each failure below was met while the filter was brought up, first as the first transistor cut and then as the restructured CFTA. Every figure is from the schematic unless its section names the extracted core. Where a section names a signoff command, the figure comes from that command on the design of that time. The other figures come from plain ngspice runs made while designing, which are not kept in the project: for the CFTA and bias sections, runs of the bias distributor and core at the typical corner with an ideal 0.60 V fref; for the fref buffer sections, runs of the buffer alone and in the filter at the three corners; for the burst section, runs of the burst deck against the ac sweep at typical.
 
 Follower input lost 7% of the signal to its own bias source
 ------------------------------------------------------------
@@ -57,7 +57,7 @@ Source capacitance at iin moves the pole
 
 Cause. f3 is inside the damping loop, and Rf is near 3 kOhm in the wide range. The run ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at source_cap=2p,5p`` gave a wide pole of 9.26 MHz with Q of 1.37 at 2 pF, and Q of 4.4 at 5 pF, against 7.68 MHz and 1.05 with the bench's 0.3 pF.
 
-Fix, open. The pin table limits the source capacitance at iin to 0.5 pF. A regulated follower input that lowers Rf is the planned fix, and the case stays listed as pending.
+Fix, open. The pin table limits the source capacitance at iin to 0.5 pF. A regulated follower input that lowers Rf is the planned fix, and the case stays listed as pending. On the restructured filter with the core extracted, the same command on commit ab68bee reads 8.37 MHz with Q of 1.33 at 2 pF and Q of 3.54 at 5 pF.
 
 The narrow pole ran 42% high at the fast corner
 -----------------------------------------------
@@ -107,3 +107,54 @@ fref buffer margin with no external load
 Cause. The buffer alone had been checked with 2 pF of strays, but the core loads fref with less, and the margin with nothing outside fell to 59 to 63 degrees in the filter.
 
 Fix. A 1.9 pF MIM on fref. The fref_loop bench reads at least 75 degrees at the three corners, with and without 10 pF outside.
+
+LP stop band rose to -23 dB through fref
+----------------------------------------
+
+Cause. Above the pole the input current flows through C2 into fref. The buffer's output impedance there rose from 410 Ohm at 1 MHz to 850 Ohm near 60 MHz, because its loop gain had faded and the 1.9 pF MIM was too small to take over. fref then moved by 0.7 to 0.9 mV for each microampere of input from 20 to 80 MHz in the wide range. The LP output follows fref through the next stage's load, and its 0.21 pF to vss (the next stage's 0.2 pF and about 15 fF of the output cascodes) turned that movement into output current, 70 nA for each microampere at 80 MHz in the wide range. The paths inside the CFTAs carried about 20 dB less, mostly through the common-gate lines that make f2 and iin follow fref. ``signoff sim signoff/cuatro_biquad.toml ac --corner tt,slow,fast --samples 0`` read the largest LP gain above ten times the pole as -23.3 dB wide and -31.0 dB narrow at typical, and -22.2 dB wide at fast.
+
+Fix. An NMOS gate of about 23 pF from fref to vss replaces the MIM. The output impedance now peaks at 470 to 510 Ohm near 10 MHz and falls to 90 Ohm at 80 MHz and 22 Ohm at 300 MHz. The same command then read -39.85 dB or lower at the three corners in both ranges, with and without 10 pF on fref. The loop's margin rose to at least 80.8 degrees at a unity-gain frequency near 10 MHz, and the wide wake-up takes 0.11 us longer at typical (0.31 us).
+
+The leak had cut a notch into the LP response near 35 MHz, where the wide burst places its out-of-band tone (32 MHz). The wide selectivity of the burst bench fell from 33.9 to 26.3 dB at typical, against 27.0 dB for the same filter with an ideal fref. The row function is still set by the narrow range at fast, at 21.5 dB.
+
+Lead resistors set a floor under the LP stop band
+-------------------------------------------------
+
+Cause. The 250 Ohm leads in series with C1 and C2 add a zero that holds each integrator's gain at gm R far above the pole, so the LP response flattens near (gm R)² instead of falling. With the pairs at 48 um the largest LP gain above ten times the pole read -34.8 dB wide at typical and -33.2 dB at slow in scratch runs of the ac bench, which are not kept.
+
+Fix. 100 Ohm leads, with C1 and C2 resized so that Q stays centred with the smaller lead, sixteen and ten units of 20.42 um on the drawn core. ``signoff sim signoff/cuatro_biquad.toml ac --corner tt,slow,fast`` on commit ab68bee reads -36.6 dB or lower in the wide range and -38.9 dB or lower in the narrow range, with and without 10 pF on fref.
+
+LP gain and Q spread under mismatch in the first cut
+----------------------------------------------------
+
+Cause. The LP gain was α3 γn1/γp1. α3 came through a chain of three mirrors in CFTA3, and each x output passed two mirror stages of small devices sized for their node poles. Over 30 fixed-seed samples at typical the gain spread over -3.10 to +3.03 dB narrow and -2.01 to +1.45 dB wide in the signoff run of commit f37c8fb.
+
+Fix. CFTA1's feedback output sums at iin, the f input of CFTA3, so the LP gain is γn1/γp1 of CFTA1 alone. Each z output is one NMOS copy of the follower's diode minus a PMOS Ib source, and the NMOS devices of the x outputs grew to 6 um² at L = 1 um. 30 fixed-seed samples at typical now spread the wide gain over -0.28 to +0.19 dB and the narrow gain over -0.42 to +0.47 dB on the schematic, as the Matching document records, and over -0.29 to +0.25 dB and -0.52 to +0.57 dB on the extracted core in ``signoff run signoff/cuatro_biquad.toml`` on commit ab68bee.
+
+LP output carried a microampere with no input
+---------------------------------------------
+
+Cause. The follower's bias source xinsrc had lost its cascode for the THD row, so its drain sat near fref while its diode and the z sources sat about 0.2 V below the rail. It carried 20.9 uA against 19.3 uA in the z sink at typical, wide, in the review's operating-point run, and the LP output carried 1.34 uA with no input, 2.19 uA at fast, in the signoff run of commit f37c8fb.
+
+Fix. xinsrc and every PMOS source of the follower have a low-voltage cascode on pcas, so all of them sit at the same drain voltage. ``signoff sim signoff/cuatro_biquad.toml ac --corner tt,slow,fast`` on commit ab68bee reads at most 0.080 uA wide and 0.078 uA narrow.
+
+Disabled outputs conducted into a live next stage
+-------------------------------------------------
+
+Cause. With en low, the PMOS output copies conducted backwards into the parked rail, and vbnc, parked high, let CFTA3's copies mirror its input diode while an input current was still present. At fast, with a 10 uA input and the outputs held at 0.6 V by their own source, about 122 uA flowed into the six outputs, in a scratch copy of the supply bench made by the review of the first cut on commit f37c8fb, which is not kept. No bench saw it, because every load returned to the parked fref.
+
+Fix. The CFTAs lost their headers, and their PMOS gates are parked at vdd by local devices. vbnc is parked low and pcas high, so every output cascode is off. The disabled bench holds the outputs at 0.6 V and reads 0.22 uA at fast in ``signoff run signoff/cuatro_biquad.toml`` on commit ab68bee.
+
+Wide power over its limit at the fast corner
+--------------------------------------------
+
+Cause. The unused outputs were tied to vss, so each kept its PMOS half conducting: the zc1, zc2 and xn2 copies of CFTA1 and the zc2 copy of CFTA2, about 115 uA at the fast corner (1.32 V, 85 C). The supply bench read 1.355 mW wide at fast on the schematic of a revision before the core was drawn, whose commit the history does not keep.
+
+Fix. Each of those copies has its NMOS cascode gate as a port of the cell. The core ties the output to vdd and the gate to vss, so neither half conducts. The vbnc replica runs on one unit instead of two. ``signoff sim signoff/cuatro_biquad.toml supply --corner fast --samples 0`` on commit ab68bee reads 1.184 mW at fast, and the narrow bias start-up at slow reads 508 ns in the signoff run of the same commit. The signoff run of the drawn core reads 0.853 mW at typical, where the specification states the power.
+
+Node poles read inside the closed loops
+---------------------------------------
+
+Cause. The node-pole table of the signal path and CFTA structure document was first made by injecting an ac current at each node of CFTA1 with the filter's loops closed. At d1, d2 and nd2 the loop pulls the node's impedance at low frequency down to about half, so the -3 dB point of that impedance lay far out on its roll-off. On commit ab68bee that method reads 316 MHz at d1 wide, where the node's own pole is 123 MHz, and the table named iin as the lowest node.
+
+Fix. The injections now run with 1 F from n1 and from n2 to ground, which opens the loops and leaves the operating point as it was. At d1 the closed and opened impedances agree within 0.3% at 100 and 200 MHz. The table now names d1 as the lowest node, 15.7 times the wide pole and 25 times the narrow one, and the excess phase it sums is about 0.51 rad wide instead of 0.36. Q was always centred on the measured response and did not move.

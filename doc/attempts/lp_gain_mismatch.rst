@@ -31,5 +31,12 @@ The rows lp_gain_wide_mismatch and lp_gain_narrow_mismatch hold the LP gain at a
      - -1.10 to 0.82 dB, 1 of 30 outside
      - -1.59 to 1.71 dB, 7 of 30 outside
      - wide Q rose to 1.23 at typical, over the 1.2 limit
+   * - 4
+     - the restructured CFTA: CFTA1's feedback sums at iin so α3 leaves the gain, one mirror stage per output, NMOS sinks of 6 um2 at L = 1 um, PMOS self-cascodes (whole configuration at three corners, see below)
+     - -0.29 to 0.25 dB at typical, -0.35 to 0.28 dB over the three corners, none outside
+     - -0.52 to 0.57 dB at typical, -0.62 to 0.63 dB over the three corners, none outside
+     - Q 1.01 wide and 0.95 narrow at typical
 
-Attempt 1, later, is the design as it stands. That the spread widened when only a bias source changed shows that the DC offsets of the Ib sources, which set the pairs' operating points, count as much as the small-signal mirror ratios. Attempts 2 and 3 were not kept. Four times the area halved the spread of the wide range only in part and still left the narrow range far outside, while the larger gates lowered the node poles enough to push the wide Q over its limit. Meeting both rows needs mirror errors that do not grow in weak inversion, for instance mirrors held in strong inversion by a range-switched width, together with a Q budget that absorbs the slower nodes. That is a change of the CFTA's structure and is not made yet, so both rows stay open.
+Attempt 1, later, was the design of the first transistor cut. That the spread widened when only a bias source changed shows that the DC offsets of the Ib sources, which set the pairs' operating points, count as much as the small-signal mirror ratios. Attempts 2 and 3 were not kept. Four times the area halved the spread of the wide range only in part and still left the narrow range far outside, while the larger gates lowered the node poles enough to push the wide Q over its limit. Meeting both rows needs mirror errors that do not grow in weak inversion, for instance mirrors held in strong inversion by a range-switched width, together with a Q budget that absorbs the slower nodes. That is a change of the CFTA's structure, and attempt 4 made it.
+
+Attempt 4 is the design as it stands. It was first judged on the schematic before the core was drawn, in a revision whose commit the history does not keep. The figures in its row come from ``signoff sim signoff/cuatro_biquad.toml ac --corner tt,slow,fast`` on commit ab68bee, with the core drawn and extracted, which runs the 30 samples at each of the three corners. Both rows are met. The Matching document splits the remaining variance among the devices.

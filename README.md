@@ -1,8 +1,8 @@
 # cuatro-biquad
 
-cuatro-biquad is a current-mode baseband channel filter for the receive path of a duty-cycled radio, on IHP SG13G2 sg13_lv devices at 1.2 V. It is the single-input five-output universal biquad of "A new current tunable current input current output biquad using CFTAs" (Section 2), built from three identical current follower transconductance amplifiers (CFTAs) and two grounded MIM capacitors. The low-pass pole sits near 7.6 MHz in the wide range and 1.9 MHz in the narrow range, at a Q near 1, and the filter settles within a microsecond of enable.
+cuatro-biquad is a current-mode baseband channel filter for the receive path of a duty-cycled radio, on IHP SG13G2 sg13_lv devices at 1.2 V. It is the single-input five-output universal biquad of "A new current tunable current input current output biquad using CFTAs" (Section 2), built from three identical current follower transconductance amplifiers (CFTAs) and two grounded MIM capacitors. The low-pass pole sits near 7.7 MHz in the wide range and 1.9 MHz in the narrow range, at a Q near 1, and the filter settles within a microsecond of enable.
 
-The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds over temperature. The wide range raises every bias current of the CFTAs by a factor of 4.5, which moves the pole and keeps Q. While disabled, every branch is cut by a series switch and every node is parked, so each wake-up starts from the same state.
+The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds over temperature. The wide range raises every bias current of the CFTAs fivefold, which moves the pole about fourfold and keeps Q. While disabled, every branch of the distributor is cut by a series switch and every node of the CFTAs is parked, so each wake-up starts from the same state. "Signal path and CFTA structure" in doc/ describes the signal path and the CFTA as built.
 
 ## Block diagram
 
@@ -41,43 +41,81 @@ The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds ov
 
 ## Results
 
-The figures below come from `signoff run signoff/cuatro_biquad.toml` on a clean clone of commit af1fd74, whose verdict was SIGNOFF OPEN. Every figure is from the schematic: no layout is drawn yet, so none is extracted, and there is no model yet. The table gives the typical value and the value at the worst corner.
+The figures below come from `signoff run signoff/cuatro_biquad.toml` on commit ab68bee, whose verdict was SIGNOFF OPEN, with only model_agreement open. The core is simulated extracted, and bias and fref_buffer as schematics, since neither is drawn. The one-CFTA bench of the saturation and gm/Id rows stays schematic. There is no model yet. The mismatch rows run 30 fixed-seed samples at the typical corner, and every other row runs at the three corners.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt, function: LP selectivity after enable | at least 18 dB | 27.1 dB | 21.7 dB at fast | met |
-| lp_pole_wide | 6.0 to 10.0 MHz | 7.56 MHz | 6.44 MHz at slow, 9.54 MHz at fast | met |
-| lp_pole_narrow | 1.5 to 2.5 MHz | 1.87 MHz | 1.56 MHz at slow, 2.44 MHz at fast | met |
-| bp_q_wide | 0.85 to 1.2 | 1.08 | 1.12 at slow | met |
-| bp_q_narrow | 0.85 to 1.2 | 0.97 | 0.94 at fast | met |
-| lp_gain_wide, lp_gain_narrow | within 1 dB | -0.24 dB, 0.05 dB | -0.51 dB at slow, 0.34 dB at fast | met |
-| lp_gain_wide_mismatch | within 1 dB in 30 samples | | -2.01 to 1.45 dB, 6 outside | missed |
-| lp_gain_narrow_mismatch | within 1 dB in 30 samples | | -3.10 to 3.03 dB, 14 outside | missed |
-| lp_thd | at most 1% | 0.58% | 0.90% at slow | met |
-| wakeup_wide | at most 1 us | 0.20 us | 0.32 us at slow | met |
-| wakeup_narrow | at most 3 us | 0.86 us | 1.06 us at slow | met |
-| bias_start_wide | at most 500 ns | 16 ns | 19 ns at fast | met |
-| bias_start_narrow | at most 1500 ns | 33 ns | 65 ns at slow | met |
-| buffer_pm | at least 45 degrees | 76.0 degrees | 74.2 degrees at fast | met |
-| power_wide | at most 1.2 mW | 1.105 mW | typical only | met |
-| power_narrow | at most 0.4 mW | 0.306 mW | typical only | met |
-| idd_off | at most 1 uA at fast | | 0.64 uA | met |
+| function_tt, function: LP selectivity after enable | at least 18 dB | 25.3 dB | 22.3 dB at fast | met |
+| lp_pole_wide | 6.0 to 10.0 MHz | 7.70 MHz | 6.36 MHz at slow, 9.34 MHz at fast | met |
+| lp_pole_narrow | 1.5 to 2.5 MHz | 1.88 MHz | 1.59 MHz at slow, 2.27 MHz at fast | met |
+| bp_q_wide | 0.85 to 1.2 | 1.01 | 1.11 at fast | met |
+| bp_q_narrow | 0.85 to 1.2 | 0.95 | 0.93 at slow | met |
+| lp_gain_wide, lp_gain_narrow | within 1 dB | -0.04 dB, 0.00 dB | -0.05 dB at slow | met |
+| lp_gain_wide_mismatch | within 1 dB in 30 samples | | -0.29 to 0.25 dB | met |
+| lp_gain_narrow_mismatch | within 1 dB in 30 samples | | -0.52 to 0.57 dB | met |
+| lp_thd | at most 1% | 0.43% | 0.69% at slow | met |
+| wakeup_wide | at most 1 us | 0.26 us | 0.36 us at slow | met |
+| wakeup_narrow | at most 3 us | 1.04 us | 1.41 us at slow | met |
+| bias_start_wide | at most 500 ns | 96 ns | 164 ns at slow | met |
+| bias_start_narrow | at most 1500 ns | 285 ns | 508 ns at slow | met |
+| buffer_pm | at least 45 degrees | 81.9 degrees | 81.3 degrees at fast | met |
+| power_wide | at most 1.2 mW | 0.853 mW | typical only | met |
+| power_narrow | at most 0.4 mW | 0.241 mW | typical only | met |
+| idd_off | at most 1 uA at fast | | 0.63 uA | met |
 | model_agreement | at most 5% | | | not built |
-| noise (stretch) | at most 30 pA/rtHz | 32.8 pA/rtHz | 36.5 pA/rtHz at fast | missed, estimate from .noise |
-| pole_ratio (stretch) | 3.6 to 4.4 | 4.04 | 3.91 to 4.14 | met |
+| noise (stretch) | at most 30 pA/rtHz | 15.2 pA/rtHz | 17.0 pA/rtHz at fast | met, estimate from .noise |
+| pole_ratio (stretch) | 3.6 to 4.4 | 4.09 | 4.00 to 4.11 | met |
 
-The project's own rows add the pole and Q with no source capacitance and with 0.5 pF at iin (worst 2.49 MHz narrow at fast, 6.29 MHz wide at slow, Q 1.13 at slow), the wake-up with 10 pF on fref (1.10 us narrow at slow), and the pairs' gm/Id (28.7 wide and 30.1 narrow at typical, 24.1 at fast).
+The project's own rows give these figures in the same run.
 
-The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| lp_pole_wide_source, lp_pole_narrow_source, with none to 0.5 pF at iin | the pole windows | 6.26 MHz wide and 1.57 MHz narrow at slow | met |
+| bp_q_wide_source, bp_q_narrow_source | 0.85 to 1.2 | 1.14 wide at fast, 0.92 narrow at slow | met |
+| wakeup_wide_fref_load, wakeup_narrow_fref_load, 10 pF on fref | 1 us and 3 us | 0.37 us and 1.41 us at slow | met |
+| lp_stopband_wide, lp_stopband_narrow, from ten times the pole to 300 MHz | at most -35 dB | -36.6 dB wide and -38.9 dB narrow at slow | met |
+| lp_pole_wide_mismatch, lp_pole_narrow_mismatch | the pole windows in 30 samples | 6.91 to 8.11 MHz wide, 1.56 to 2.05 MHz narrow | met |
+| bp_q_wide_mismatch, bp_q_narrow_mismatch | 0.85 to 1.2 in 30 samples | 0.96 to 1.10 wide, 0.86 to 1.11 narrow | met |
+| lp_offset_wide, lp_offset_narrow, with no input | 0.5 uA and 0.125 uA | 0.080 uA at typical, 0.078 uA at fast | met |
+| lp_offset_wide_mismatch, lp_offset_narrow_mismatch (stretch) | 0.5 uA and 0.125 uA in 30 samples | 4.03 uA and 1.42 uA | missed |
+| cfta_margin_wide, cfta_margin_narrow, one CFTA with no input | at least 50 mV over Vdsat | 76.8 mV at slow, 62.4 mV at fast | met |
+| cfta_saturation_wide, cfta_saturation_narrow, at full scale | at least 0 mV | 59.7 mV and 42.1 mV at fast | met |
+| pair_gm_id_wide, pair_gm_id_narrow | at least 20 | 22.8 and 25.6 at fast | met |
+| outputs_off, six outputs held at 0.6 V while disabled | at most 1 uA at fast | 0.22 uA | met |
+
+The drawn core has its own configuration, `signoff/core.toml`, whose run on the same commit ended SIGNOFF PASS: DRC clean, LVS matched, core_lp_pole_wide met on the extracted core, and the layout fault caught.
+
+The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints. "Crossing runs" in doc/ records the runs at the crossings of the ranges, which CI does not make.
+
+## Layout
+
+`layout/core.py` draws the core with klayout.db from the kit's PCells and writes `build/gds/core.gds`, which the build makes and git never holds. The CFTA is drawn once and placed three times side by side. A Metal4 bus under the CFTAs carries the core's ports and the nets between them, and every port is labelled on it in the top cell. Below the bus lies one array of 54 unit MIMs of 20.42 um. The sixteen units of C1 and the ten of C2 share a centroid in the inner four rows of seven, with two inner dummies, and a ring of dummies with both plates on vss surrounds them. The two lead resistors sit beside the third CFTA. The script draws all wiring itself as straight Metal2 tracks over the device rows and Metal3 trunks between them.
+
+Inside the CFTA, each pair device is drawn as four units of two fingers in the order ABBA BAAB. The mirrors that set the current-follower ratio (xdn with xzn, xzc1n and xzc2n) and the transconductance ratios (the pair loads with their copies, and xnd1 and xnd2 with the sinks) are interdigitated in their rows, and the upper devices of the PMOS self-cascodes repeat the order of the row below them. Each row ends in a dummy finger whose terminals all lie on the row's bulk.
+
+![core layout](doc/core_layout.png)
+
+The core measures 269.0 um by 246.6 um, an area of 66,333 um2 as signoff prints it (core.area_um2).
+
+| Command | Check |
+|---|---|
+| `make layout` | draws the core |
+| `make drc` | runs the kit's KLayout DRC deck on one thread |
+| `make lvs` | runs the kit's KLayout LVS deck against `cells/core.spice`, written out as CDL by `layout/cdl.py`, and fails unless the deck's log reports a match, since the deck exits 0 on a mismatch too |
+| `make rules` | runs the project's own LU.b and wide-metal spacing scripts, which `layout/README.md` describes |
+| `make doc/core_layout.png` | draws the picture above |
+
+`signoff run signoff/core.toml` runs the kit's DRC deck, matches Magic's extraction with netgen, and holds the extracted core to the wide-range pole. `signoff/cuatro_biquad.toml` simulates the same extracted core in every bench.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | runs the ac and burst benches at the typical corner and prints pole, Q, gain and selectivity for both ranges |
-| `make test` | runs what CI runs: the measurement tests, `signoff run` on the whole configuration, and the pending list |
+| `make test` | runs what CI runs: the unit tests, the own layout rules, the kit's LVS deck, `signoff run` on both configurations, and the pending list |
+| `make crossings JOBS=2` | runs the shortest bench of each block at the crossings of the supply, temperature and process ranges, outside CI (see "Crossing runs") |
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` checks for them, installs the Python packages of `requirements.txt` in a venv under `build/`, and calls `make test`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `make` and `make test` install the Python packages of `requirements.txt` in a venv under `build/` themselves, and the layout scripts run in the kit's Python, `$PYTHON_EXE`. `.ci/run` checks for the tools and calls `make test`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 
 ## Files
 
@@ -86,6 +124,8 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | `cells/` | hand-written ngspice subcircuits: `cfta`, `bias`, `fref_buffer`, `core` and the top level `biquad` |
 | `benches/` | plain ngspice decks, one for each bench |
 | `measure/` | Python measurement code that the benches run as post scripts |
-| `tests/` | pytest tests of the measurement code, with their written inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures met so far, and the attempts at rows still missed |
+| `layout/` | the core's drawing script, its CDL writer and picture script, and the project's own checks of LU.b and wide-metal spacing |
+| `tests/` | pytest tests of the measurement code and of the own layout checks, with their written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the whole filter and of the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, with its own corners and rows |
+| `doc/` | the signal path and CFTA structure, the matching account, the design review table, the design failures met so far, the crossing runs, and the attempts at rows still missed |
