@@ -14,31 +14,31 @@ xcfta3 vdd vss enb vss fref vbn vbnc pcas iin f2 ibr iap vss vss vss vss vss vbn
 
 * c1 and c2, unit mims of one common-centroid array, bottom plates towards fref
 xc1a n1 c1b cap_cmim w=20.42u l=20.42u                  ; sixteen units, c1 c2 sets the pole on the extracted core
-xc1b n1 c1b cap_cmim w=20.42u l=20.42u
-xc1c n1 c1b cap_cmim w=20.42u l=20.42u
-xc1d n1 c1b cap_cmim w=20.42u l=20.42u
-xc1e n1 c1b cap_cmim w=20.42u l=20.42u
-xc1f n1 c1b cap_cmim w=20.42u l=20.42u
-xc1g n1 c1b cap_cmim w=20.42u l=20.42u
-xc1h n1 c1b cap_cmim w=20.42u l=20.42u
-xc1i n1 c1b cap_cmim w=20.42u l=20.42u
-xc1j n1 c1b cap_cmim w=20.42u l=20.42u
-xc1k n1 c1b cap_cmim w=20.42u l=20.42u
-xc1l n1 c1b cap_cmim w=20.42u l=20.42u
-xc1m n1 c1b cap_cmim w=20.42u l=20.42u
-xc1n n1 c1b cap_cmim w=20.42u l=20.42u
-xc1o n1 c1b cap_cmim w=20.42u l=20.42u
-xc1p n1 c1b cap_cmim w=20.42u l=20.42u
+xc1b n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1c n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1d n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1e n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1f n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1g n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1h n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1i n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1j n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1k n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1l n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1m n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1n n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1o n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
+xc1p n1 c1b cap_cmim w=20.42u l=20.42u                  ; unit of c1
 xc2a n2 c2b cap_cmim w=20.42u l=20.42u                  ; ten units, c2 over c1 of 5/8 centres q on the extracted core
-xc2b n2 c2b cap_cmim w=20.42u l=20.42u
-xc2c n2 c2b cap_cmim w=20.42u l=20.42u
-xc2d n2 c2b cap_cmim w=20.42u l=20.42u
-xc2e n2 c2b cap_cmim w=20.42u l=20.42u
-xc2f n2 c2b cap_cmim w=20.42u l=20.42u
-xc2g n2 c2b cap_cmim w=20.42u l=20.42u
-xc2h n2 c2b cap_cmim w=20.42u l=20.42u
-xc2i n2 c2b cap_cmim w=20.42u l=20.42u
-xc2j n2 c2b cap_cmim w=20.42u l=20.42u
+xc2b n2 c2b cap_cmim w=20.42u l=20.42u                  ; unit of c2
+xc2c n2 c2b cap_cmim w=20.42u l=20.42u                  ; unit of c2
+xc2d n2 c2b cap_cmim w=20.42u l=20.42u                  ; unit of c2
+xc2e n2 c2b cap_cmim w=20.42u l=20.42u                  ; unit of c2
+xc2f n2 c2b cap_cmim w=20.42u l=20.42u                  ; unit of c2
+xc2g n2 c2b cap_cmim w=20.42u l=20.42u                  ; unit of c2
+xc2h n2 c2b cap_cmim w=20.42u l=20.42u                  ; unit of c2
+xc2i n2 c2b cap_cmim w=20.42u l=20.42u                  ; unit of c2
+xc2j n2 c2b cap_cmim w=20.42u l=20.42u                  ; unit of c2
 
 * phase lead, zeros near 155 and 260 MHz against the excess phase of the wide range
 xlead1 c1b fref vss rppd w=4u l=1.54u                   ; 100 Ohm, a lead of about 0.05 rad at 8 MHz; more lifts the lp stop band floor over -35 dB

@@ -68,12 +68,12 @@ CFTA cell
 
 The follower is a PMOS common-gate device xcg whose source is f. Its gate line cg comes from a quarter-current replica that sits at fref, so f sits near fref. A PMOS source xinsrc, with a low-voltage cascode on pcas, supplies Ib into f. The NMOS diode xdn takes Ib + If, and each z output is an NMOS copy of xdn, cascoded on vbnc, minus a PMOS Ib source cascoded on pcas. Each output thus passes one mirror stage. An error of the local Ib line cancels at every z output, since xinsrc and the z sources are copies of the same diode.
 
-The pair's drains feed PMOS self-cascode diodes. The lower device runs in its linear region and the upper device, with ten times its aspect ratio, holds it near 80 mV. Each x output adds a copy of one load diode to an NMOS copy of the other side's sinking diode. The sinking diodes xnd1 and xnd2 are fed by copies of the loads whose drains are held at fref by PMOS devices on the cg line, so that every PMOS copy sits at the drain voltage of the outputs. All NMOS diodes are plain and all NMOS copies are cascoded on vbnc, so each main device sits at its diode's Vds. The tail is the exception. Its cascode on vbnc runs in its linear region at the slow corner, where the pair's source leaves it too little room, and the tail device then sits below its diode's Vds.
+The pair's drains feed PMOS self-cascode diodes. The lower device runs in its linear region and the upper device, with twice its aspect ratio, holds its drain-source voltage near 70 mV wide and 38 mV narrow. Each x output adds a copy of one load diode to an NMOS copy of the other side's sinking diode. The sinking diodes xnd1 and xnd2 are fed by copies of the loads whose drains are held at fref by PMOS devices on the cg line, so that every PMOS copy sits at the drain voltage of the outputs. All NMOS diodes are plain and all NMOS copies are cascoded on vbnc, so each main device sits at its diode's Vds. The tail is the exception. Its cascode on vbnc runs in its linear region at the slow corner, where the pair's source leaves it too little room, and the tail device then sits below its diode's Vds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Current at typical (uA), operating point of the same runs
+   * - Current at typical (uA), schematic operating point of the node-pole runs below
      - Wide
      - Narrow
    * - NMOS unit, from the vbn line

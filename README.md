@@ -41,7 +41,7 @@ The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds ov
 
 ## Results
 
-The figures below come from `signoff run signoff/cuatro_biquad.toml` on commit ab68bee, whose verdict was SIGNOFF OPEN, with only model_agreement open. The core is simulated extracted, and bias and fref_buffer as schematics, since neither is drawn. The one-CFTA bench of the saturation and gm/Id rows stays schematic. There is no model yet. The mismatch rows run 30 fixed-seed samples at the typical corner, and every other row runs at the three corners.
+The figures below come from `signoff run signoff/cuatro_biquad.toml` on commit ab68bee, whose verdict was SIGNOFF OPEN, with only model_agreement open. The core is simulated extracted, and bias and fref_buffer as schematics, since neither is drawn. The one-CFTA bench of the saturation and gm/Id rows stays schematic. signoff's table marks every row as judged on the schematic, while each run's cells.spice holds the core's extracted netlist beside the schematics of bias and fref_buffer. There is no model yet. The mismatch rows run 30 fixed-seed samples at the typical corner, and every other row runs at the three corners.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
