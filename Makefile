@@ -1,6 +1,8 @@
 CONFIG := signoff/cuatro_biquad.toml
 CORE_CONFIG := signoff/core.toml
 CROSSINGS := crossings/crossings.toml
+RECORDS := records/records.toml
+RUNS := build/records
 JOBS ?= $(shell nproc)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -15,7 +17,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 CORE_GDS := build/gds/core.gds
 
-.PHONY: all test unit signoff pending crossings clean layout lvs drc rules
+.PHONY: all test unit signoff pending crossings records clean layout lvs drc rules
 
 all: $(VENV)/installed layout
 	signoff sim $(CONFIG) ac burst --corner tt
@@ -37,6 +39,20 @@ signoff: $(VENV)/installed layout
 
 crossings: $(VENV)/installed
 	signoff run $(CROSSINGS) -j $(JOBS)
+
+# the model's records and the datasheet's plots take about an hour on three cores, so CI does not make them
+records: $(VENV)/installed layout
+	signoff sim $(RECORDS) model --corner tt,slow,fast -j $(JOBS) --out $(RUNS)/model
+	signoff sim $(RECORDS) thd_levels --corner tt --at share=0.25,0.5,1,1.5,2,2.5 -j $(JOBS) --out $(RUNS)/thd_levels
+	signoff sim $(RECORDS) noise --corner tt --out $(RUNS)/noise
+	signoff sim $(RECORDS) wakeup --corner tt --out $(RUNS)/wakeup
+	signoff sim $(RECORDS) thd --corner tt --out $(RUNS)/thd
+	signoff sim $(RECORDS) ac --corner tt -j $(JOBS) --out $(RUNS)/ac
+	signoff sim $(RECORDS) enable_edges --corner tt,slow,fast -j $(JOBS) --out $(RUNS)/edges
+	$(PYTHON) model/records.py --model $(RUNS)/model/spec/model --thd $(RUNS)/thd_levels/spec/thd_levels \
+		--noise $(RUNS)/noise/spec/noise/tt/post.log --revision $$(git rev-parse --short HEAD) --out doc/records.rst
+	$(PYTHON) model/plots.py --model $(RUNS)/model/spec/model --wakeup $(RUNS)/wakeup/spec/wakeup/tt \
+		--thd $(RUNS)/thd/spec/thd/tt --spread $(RUNS)/ac/spec/values.csv --out doc
 
 pending:
 	@echo "signoff/pending:"

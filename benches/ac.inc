@@ -53,6 +53,7 @@ foreach wide 1 0
   ac dec 200 10k 1g
   let lp = i(vlp)/signal
   let bp = i(vbp)/signal
-  wrdata ac_{$range}.txt lp bp
+  let hp = i(vhp)/signal
+  wrdata ac_{$range}.txt lp bp hp
 end
 .endc
