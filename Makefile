@@ -52,7 +52,7 @@ records: $(VENV)/installed layout
 	$(PYTHON) model/records.py --model $(RUNS)/model/spec/model --thd $(RUNS)/thd_levels/spec/thd_levels \
 		--noise $(RUNS)/noise/spec/noise/tt/post.log --revision $$(git rev-parse --short HEAD) --out doc/records.rst
 	$(PYTHON) model/plots.py --model $(RUNS)/model/spec/model --wakeup $(RUNS)/wakeup/spec/wakeup/tt \
-		--thd $(RUNS)/thd/spec/thd/tt --spread $(RUNS)/ac/spec/values.csv --out doc
+		--thd $(RUNS)/thd/spec/thd/tt --spread $(RUNS)/ac/spec/ac --out doc
 
 pending:
 	@echo "signoff/pending:"

@@ -109,7 +109,8 @@ def main():
                   f"circuit_lp_gain_{name}_db": circuit["lp_gain_db"],
                   f"pole_error_{name}_pct": abs(predicted["f0"] / circuit["f0"] - 1) * 100,
                   f"q_error_{name}_pct": abs(predicted["q"] / circuit["q"] - 1) * 100,
-                  f"bias_start_{name}_ns": extras["bias_start_s"] * 1e9}
+                  f"bias_start_{name}_ns": extras["bias_start_s"] * 1e9,
+                  f"fref_impedance_{name}_ohm": extras["fref_impedance"]}
     found["pole_error_pct"] = found["pole_error_wide_pct"]
     wide, _ = model["wide"]
     noise, _ = wide.input_noise(np.array([blocks.NOISE_FREQUENCY]))

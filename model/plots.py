@@ -1,5 +1,5 @@
 import argparse
-import csv
+import re
 import sys
 from pathlib import Path
 
@@ -83,22 +83,22 @@ def thd_spectrum(folder, out):
     plt.close(figure)
 
 
-def spread(values, out):
+def spread(folder, out):
     """Histograms of pole, Q and LP gain over the 30 fixed-seed samples at the typical corner."""
-    rows = {"lp_pole": "pole (MHz)", "bp_q": "Q", "lp_gain": "LP gain (dB)"}
-    samples = {}
-    with open(values) as stream:
-        for line in csv.DictReader(stream):
-            if "_sample_" in line["where"] and line["where"].startswith("tt"):
-                samples.setdefault(line["row"], []).append(float(line["value"]))
+    figures = {"f0": "pole (MHz)", "q": "Q", "lp_gain": "LP gain (dB)"}
+    logs = sorted(Path(folder).glob("tt_sample_*/post.log"))
+    if len(logs) != 30:
+        raise MeasureError(f"{folder} holds {len(logs)} samples at tt, not 30")
+    samples = [dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)) for log in logs]
     figure, axes = plt.subplots(2, 3, figsize=(9, 4.5))
     for row, name in enumerate(RANGES):
-        for column, (stem, label) in enumerate(rows.items()):
-            key = f"{stem}_{name}_mismatch"
-            if len(samples.get(key, [])) != 30:
-                raise MeasureError(f"{values} holds {len(samples.get(key, []))} samples of {key}, not 30")
+        for column, (stem, label) in enumerate(figures.items()):
+            key = {"f0": f"f0_{name}_mhz", "q": f"q_{name}", "lp_gain": f"lp_gain_{name}_db"}[stem]
+            missing = [log for log, sample in zip(logs, samples) if key not in sample]
+            if missing:
+                raise MeasureError(f"{missing[0]} gives no {key}")
             axis = axes[row][column]
-            axis.hist(samples[key], bins=10, color=f"C{row}")
+            axis.hist([float(sample[key]) for sample in samples], bins=10, color=f"C{row}")
             axis.set_title(f"{label}, {name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "spread.png", dpi=DPI)
@@ -110,7 +110,7 @@ def main():
     parser.add_argument("--model", type=Path, required=True, help="run folder of the model bench, one folder per corner")
     parser.add_argument("--wakeup", type=Path, required=True, help="run folder of the wakeup bench")
     parser.add_argument("--thd", type=Path, required=True, help="run folder of the thd bench")
-    parser.add_argument("--spread", type=Path, required=True, help="values.csv of the ac run with its samples")
+    parser.add_argument("--spread", type=Path, required=True, help="run folder of the ac bench with its 30 samples")
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args()
     responses(arguments.model, arguments.out)

@@ -1,0 +1,322 @@
+cuatro-biquad datasheet
+=======================
+
+cuatro-biquad is a current-mode baseband channel filter for the receive path of a duty-cycled radio, on IHP SG13G2 sg13_lv devices at 1.2 V. Three identical CFTAs and two grounded MIM capacitors form the single-input five-output universal biquad of "A new current tunable current input current output biquad using CFTAs". One input current gives low-pass, band-pass, inverted band-pass, high-pass, band-reject and all-pass output currents at once. The wide range puts the low-pass pole near 7.7 MHz and the narrow range near 1.9 MHz, both at a Q near 1. The filter is enabled for each burst and settles within a microsecond of the enable edge in the wide range.
+
+Use
+---
+
+The mixer's output current enters iin, a low-impedance node held near fref. Each output is a high-impedance current source that expects the next stage's input held near fref. fref is the filter's signal ground near 0.6 V, and the next stage takes it as its reference. iref takes the radio's PTAT bias current. en high enables the filter, and wide selects the range. vddb feeds only the bias distributor and is joined to vdd outside the IP.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vddb
+     - supply
+     - bias distributor only, joined to vdd outside the IP
+   * - en
+     - input
+     - high enables, low cuts every branch and parks every node
+   * - wide
+     - input
+     - high selects the wide range, low the narrow range
+   * - iref
+     - current input
+     - PTAT reference, 10 uA at 27 C, drawn out of the pin
+   * - iin
+     - current input
+     - signal current, node near fref, at most 0.5 pF of source capacitance
+   * - fref
+     - output
+     - signal ground near 0.6 V, at most 10 pF outside
+   * - ilp, ibp, ibpn, ihp, ibr, iap
+     - current outputs
+     - the six responses, each into a next stage held near fref
+
+Operating conditions
+--------------------
+
+The filter is specified from 1.08 to 1.32 V and from 0 to 85 C, with iref scaled as 10 uA times T / 300.15 K. The rows run at three corners: typical (tt, 1.2 V, 27 C), slow (ss devices with the worst-case passives, 1.08 V, 0 C) and fast (ff devices with the best-case passives, 1.32 V, 85 C). "Crossing runs" gives the other pairings of process, supply and temperature. Of those, slow devices at 85 C and 1.08 V put the wide pole at 5.92 MHz on the extracted core, under its 6 MHz limit, and this case stays open.
+
+Source of each figure
+---------------------
+
+Every figure below names its source. Extracted means the drawn core's Magic extraction with the schematics of bias and fref_buffer, which are not drawn. Schematic means the one-CFTA bench, which stays schematic. Model means the Python model of "Behavioural model".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+   * - sign-off run
+     - ``signoff run signoff/cuatro_biquad.toml``
+     - ab68bee
+   * - record runs
+     - ``make records``, which runs the benches of records/records.toml with ``signoff sim``
+     - 7c7ac4c
+
+The circuits, benches and measurements behind the rows are the same on both commits.
+
+Ranges
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, typical
+     - Wide
+     - Narrow
+     - Source
+   * - LP pole (BP peak)
+     - 7.70 MHz
+     - 1.88 MHz
+     - extracted, sign-off run
+   * - same, model
+     - 7.69 MHz
+     - 1.88 MHz
+     - model, record runs
+   * - BP Q
+     - 1.01
+     - 0.95
+     - extracted, sign-off run
+   * - same, model
+     - 1.03
+     - 0.96
+     - model, record runs
+   * - LP gain at a tenth of the pole
+     - -0.04 dB
+     - 0.00 dB
+     - extracted, sign-off run
+   * - same, model
+     - 0.01 dB
+     - 0.01 dB
+     - model, record runs
+   * - full-scale input
+     - 10 uA
+     - 2.5 uA
+     - specification
+   * - power, vdd and vddb together
+     - 0.853 mW
+     - 0.241 mW
+     - extracted, sign-off run
+
+The wide range raises every CFTA bias current fivefold and moves the pole by 4.09 times at typical. response.png shows the LP, BP and HP magnitude of both ranges at the three corners, the extracted core in solid lines and the model dashed, from the model bench of the record runs. The model leaves out the paths that set the LP stop band floor near -40 dB above about 30 MHz.
+
+.. image:: response.png
+
+Enable, wake-up and power-down
+------------------------------
+
+With en low, every branch of the bias distributor is open and every node of the CFTAs is parked: the PMOS gate lines and pair loads at vdd, the follower gate line, z and f at vss, the NMOS cascode line low and the PMOS cascode line high. No output cascode conducts, and an input current still present flows from f to vss. The distributor, the buffer and the parked CFTAs draw 0.63 uA at the fast corner (extracted, sign-off run). The six outputs together take 0.22 uA while each is held at 0.6 V with a 10 uA input (fast, extracted, sign-off run).
+
+After the enable edge the distributor's currents settle first, and then the filter's nodes. The wake-up is the time from the enable edge until the LP output stays within 1% of its final value, with a DC input of full scale present.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Wide
+     - Narrow
+     - Source
+   * - bias start, typical and slow
+     - 96 ns, 164 ns
+     - 285 ns, 508 ns
+     - extracted, sign-off run
+   * - wake-up, typical and slow
+     - 0.26 us, 0.36 us
+     - 1.04 us, 1.41 us
+     - extracted, sign-off run
+   * - wake-up, typical and slow
+     - 0.30 us, 0.37 us
+     - 0.99 us, 1.30 us
+     - model, record runs
+   * - wake-up with 10 pF on fref, slow
+     - 0.37 us
+     - 1.41 us
+     - extracted, sign-off run
+
+.. image:: wakeup.png
+
+Each enable edge drives a current transient into the outputs while the nodes start or park. The bench enable_edges holds every output at its next-stage load with no input and reports the largest current at any output after each edge, and the time until every output stays within 1% of full scale (0.1 uA wide, 25 nA narrow) of its settled value (extracted, record runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge and range
+     - Peak, tt / slow / fast
+     - Duration, tt / slow / fast
+   * - enable, wide
+     - 15.0 / 14.2 / 31.6 uA
+     - 298 / 354 / 246 ns
+   * - enable, narrow
+     - 4.8 / 4.7 / 14.2 uA
+     - 1003 / 1360 / 651 ns
+   * - disable, wide
+     - 17.7 / 19.0 / 19.2 uA
+     - 48 / 53 / 45 ns
+   * - disable, narrow
+     - 16.5 / 18.9 / 17.2 uA
+     - 74 / 89 / 70 ns
+
+A next stage that integrates its input should be reset or held for these times after each edge.
+
+Results
+-------
+
+The table gives the specification's rows. The mismatch rows use 30 fixed-seed samples at typical, and every other row the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Source
+   * - lp_pole_wide
+     - 6.0 to 10.0 MHz
+     - 7.70 MHz
+     - 6.36 MHz slow, 9.34 MHz fast
+     - extracted, sign-off run
+   * - lp_pole_narrow
+     - 1.5 to 2.5 MHz
+     - 1.88 MHz
+     - 1.59 MHz slow, 2.27 MHz fast
+     - extracted, sign-off run
+   * - bp_q_wide, bp_q_narrow
+     - 0.85 to 1.2
+     - 1.01, 0.95
+     - 1.11 fast, 0.93 slow
+     - extracted, sign-off run
+   * - lp_gain_wide, lp_gain_narrow
+     - within 1 dB
+     - -0.04 dB, 0.00 dB
+     - -0.05 dB slow
+     - extracted, sign-off run
+   * - lp_gain_wide_mismatch, lp_gain_narrow_mismatch
+     - within 1 dB
+     -
+     - -0.29 to 0.25 dB, -0.52 to 0.57 dB
+     - extracted, sign-off run
+   * - function_tt, function: selectivity after enable
+     - at least 18 dB
+     - 25.3 dB
+     - 22.3 dB fast
+     - extracted, sign-off run
+   * - lp_thd, 10 uA at 1 MHz, wide
+     - at most 1%
+     - 0.43%
+     - 0.69% slow
+     - extracted, sign-off run
+   * - wakeup_wide, wakeup_narrow
+     - 1 us, 3 us
+     - 0.26 us, 1.04 us
+     - 0.36 us, 1.41 us slow
+     - extracted, sign-off run
+   * - bias_start_wide, bias_start_narrow
+     - 500 ns, 1500 ns
+     - 96 ns, 285 ns
+     - 164 ns, 508 ns slow
+     - extracted, sign-off run
+   * - buffer_pm
+     - at least 45 degrees
+     - 81.9 degrees
+     - 81.3 degrees fast
+     - extracted, sign-off run
+   * - power_wide, power_narrow
+     - 1.2 mW, 0.4 mW
+     - 0.853 mW, 0.241 mW
+     - typical only
+     - extracted, sign-off run
+   * - idd_off
+     - at most 1 uA at fast
+     -
+     - 0.63 uA
+     - extracted, sign-off run
+   * - model_agreement, wide pole
+     - within 5%
+     - 0.13%
+     - 0.23% fast
+     - model against extracted, record runs
+   * - noise (stretch), input-referred at 800 kHz, wide
+     - at most 30 pA/rtHz
+     - 15.2 pA/rtHz
+     - 17.0 pA/rtHz fast
+     - extracted, sign-off run, estimate from .noise
+   * - pole_ratio (stretch)
+     - 3.6 to 4.4
+     - 4.09
+     - 4.00 to 4.11
+     - extracted, sign-off run
+
+The noise figure is an estimate from ngspice's .noise analysis of the transistor filter, with the source's 1 MOhm and the next stage's loads noiseless. The model's own sum of its blocks' noise gives 10.9 pA/rtHz at typical, since it leaves out the correlation through the shared bias lines.
+
+The project's own rows hold the pole and Q with up to 0.5 pF at iin, the wake-up with 10 pF on fref, the LP stop band under -35 dB from ten times the pole to 300 MHz, the LP offset without input (0.080 uA wide, 0.078 uA narrow), and the saturation margins of the one-CFTA bench (schematic). The README's results list them with their figures.
+
+Linearity and dynamic range
+---------------------------
+
+.. image:: thd_spectrum.png
+
+thd_spectrum.png shows the LP output of the lp_thd row at typical, five periods of a 10 uA tone at 1 MHz (extracted, record runs). The bench thd_levels steps an in-band tone, 1 MHz wide and 500 kHz narrow, at typical (extracted, record runs). The wide range reaches 1% THD at 15.4 uA peak. The narrow range reaches it at 2.1 uA peak, under its full scale of 2.5 uA, where it gives 1.41%. The specification holds the THD in the wide range only. With the model's LP noise bandwidth and the transistor noise density at 800 kHz, the wide range spans 46.3 dB from its noise floor to its 1% point. "Burst records and dynamic range" gives the sweep and the model's figures.
+
+Spread under mismatch
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 30 samples at typical
+     - Mean
+     - Sigma
+     - Range
+   * - pole wide
+     - 7.62 MHz
+     - 0.26 MHz
+     - 6.91 to 8.11 MHz
+   * - pole narrow
+     - 1.85 MHz
+     - 0.12 MHz
+     - 1.56 to 2.05 MHz
+   * - Q wide
+     - 1.01
+     - 0.033
+     - 0.96 to 1.10
+   * - Q narrow
+     - 0.95
+     - 0.057
+     - 0.86 to 1.11
+   * - LP gain wide
+     - -0.03 dB
+     - 0.13 dB
+     - -0.29 to 0.25 dB
+   * - LP gain narrow
+     - 0.01 dB
+     - 0.26 dB
+     - -0.52 to 0.57 dB
+
+These come from the ac bench's samples of the record runs on the extracted core, and they equal those of the sign-off run. At the slow corner the same seeds put the wide pole down to 5.64 MHz, the narrow pole to 1.30 MHz and the narrow Q to 0.827, outside their windows ("Pole and Q under mismatch"). The LP offset under mismatch reaches 4.03 uA wide and 1.42 uA narrow, against stretch limits of 0.5 and 0.125 uA.
+
+.. image:: spread.png
+
+Area
+----
+
+The drawn core measures 269.0 um by 246.6 um, 66,333 um² (core.area_um2 of ``signoff run signoff/core.toml`` on ab68bee). The bias distributor and the buffer are not drawn and are not included.
+
+.. image:: core_layout.png
+
+Open items
+----------
+
+signoff/pending lists every figure not met. Besides the slow crossing and the mismatch figures above, a source of 2 pF at iin lifts the wide pole to 8.37 MHz and Q to 1.33 at typical, which is why the pin table allows 0.5 pF.

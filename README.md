@@ -41,7 +41,7 @@ The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds ov
 
 ## Results
 
-The figures below come from `signoff run signoff/cuatro_biquad.toml` on commit ab68bee, whose verdict was SIGNOFF OPEN, with only model_agreement open. The core is simulated extracted, and bias and fref_buffer as schematics, since neither is drawn. The one-CFTA bench of the saturation and gm/Id rows stays schematic. signoff's table marks every row as judged on the schematic, while each run's cells.spice holds the core's extracted netlist beside the schematics of bias and fref_buffer. There is no model yet. The mismatch rows run 30 fixed-seed samples at the typical corner, and every other row runs at the three corners.
+The figures below come from `signoff run signoff/cuatro_biquad.toml` on commit ab68bee, whose verdict was SIGNOFF OPEN, with only model_agreement open. The core is simulated extracted, and bias and fref_buffer as schematics, since neither is drawn. The one-CFTA bench of the saturation and gm/Id rows stays schematic. signoff's table marks every row as judged on the schematic, while each run's cells.spice holds the core's extracted netlist beside the schematics of bias and fref_buffer. The mismatch rows run 30 fixed-seed samples at the typical corner, and every other row runs at the three corners.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The figures below come from `signoff run signoff/cuatro_biquad.toml` on commit a
 | power_wide | at most 1.2 mW | 0.853 mW | typical only | met |
 | power_narrow | at most 0.4 mW | 0.241 mW | typical only | met |
 | idd_off | at most 1 uA at fast | | 0.63 uA | met |
-| model_agreement | at most 5% | | | not built |
+| model_agreement | at most 5% | 0.13% | 0.23% at fast | met, in the record runs on 7c7ac4c (see below) |
 | noise (stretch) | at most 30 pA/rtHz | 15.2 pA/rtHz | 17.0 pA/rtHz at fast | met, estimate from .noise |
 | pole_ratio (stretch) | 3.6 to 4.4 | 4.09 | 4.00 to 4.11 | met |
 
@@ -82,6 +82,8 @@ The project's own rows give these figures in the same run.
 | cfta_saturation_wide, cfta_saturation_narrow, at full scale | at least 0 mV | 59.7 mV and 42.1 mV at fast | met |
 | pair_gm_id_wide, pair_gm_id_narrow | at least 20 | 22.8 and 25.6 at fast | met |
 | outputs_off, six outputs held at 0.6 V while disabled | at most 1 uA at fast | 0.22 uA | met |
+
+model_agreement was open in that run because the model did not exist yet. `make records` on commit 7c7ac4c ran its bench at the three corners with `signoff sim`, and the model's wide pole came within 0.03% to 0.23% of the extracted core's. "Behavioural model" in doc/ describes the model, and the datasheet in doc/ gives the figures of both ranges, the enable edges, the spread under mismatch and the plots.
 
 The drawn core has its own configuration, `signoff/core.toml`, whose run on the same commit ended SIGNOFF PASS: DRC clean, LVS matched, core_lp_pole_wide met on the extracted core, and the layout fault caught.
 
@@ -113,6 +115,7 @@ The core measures 269.0 um by 246.6 um, an area of 66,333 um2 as signoff prints 
 |---|---|
 | `make` | runs the ac and burst benches at the typical corner and prints pole, Q, gain and selectivity for both ranges |
 | `make test` | runs what CI runs: the unit tests, the own layout rules, the kit's LVS deck, `signoff run` on both configurations, and the pending list |
+| `make records JOBS=3` | runs the model bench at three corners, the distortion sweep, the enable-edge bench and the mismatch samples, and writes "Burst records and dynamic range" and the datasheet's plots, outside CI |
 | `make crossings JOBS=2` | runs the shortest bench of each block at the crossings of the supply, temperature and process ranges, outside CI (see "Crossing runs") |
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `make` and `make test` install the Python packages of `requirements.txt` in a venv under `build/` themselves, and the layout scripts run in the kit's Python, `$PYTHON_EXE`. `.ci/run` checks for the tools and calls `make test`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
@@ -124,8 +127,10 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | `cells/` | hand-written ngspice subcircuits: `cfta`, `bias`, `fref_buffer`, `core` and the top level `biquad` |
 | `benches/` | plain ngspice decks, one for each bench |
 | `measure/` | Python measurement code that the benches run as post scripts |
+| `model/` | the behavioural model, its bench command, the burst records and the datasheet's plots |
+| `records/` | the configuration of the record runs, which `make records` uses |
 | `layout/` | the core's drawing script, its CDL writer and picture script, and the project's own checks of LU.b and wide-metal spacing |
-| `tests/` | pytest tests of the measurement code and of the own layout checks, with their written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, the model and the own layout checks, with their written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the whole filter and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, with its own corners and rows |
-| `doc/` | the signal path and CFTA structure, the matching account, the design review table, the design failures met so far, the crossing runs, and the attempts at rows still missed |
+| `doc/` | the datasheet, the behavioural model, the burst records and dynamic range, the signal path and CFTA structure, the matching account, the design review table, the design failures met so far, the crossing runs, and the attempts at rows still missed |
