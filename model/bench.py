@@ -92,7 +92,8 @@ def main():
     simulate(write_deck("ac.sp", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), folder)
 
     table = {"corner": env["SIGNOFF_CORNER"]}
-    table |= blocks.characterise(folder, block_log, total, pairs, SOURCE)
+    units = blocks.capacitor_units(ROOT / "cells/core.spice")
+    table |= blocks.characterise(folder, block_log, total, pairs, SOURCE, units)
     parameters.save(folder / "parameters.json", table)
     model = parameters.load(folder / "parameters.json")
 

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -10,8 +11,8 @@ from model.parameters import ParameterError
 
 DESIGN_POLE = {"wide": 8e6, "narrow": 2e6}
 LOW = 100e3
-UNITS_C1 = 16
-UNITS_C2 = 10
+# the voltage of vlead in benches/model_blocks.sp
+LEAD_VOLTAGE = 0.1
 
 
 def value_at(frequency, response, target):
@@ -98,11 +99,27 @@ def bias_start(folder, name):
     return delay
 
 
-def characterise(folder, log_text, total_wiring, pair_wiring, source):
+def capacitor_units(core_spice):
+    """The number of MIM units of C1 and of C2 in the core's schematic."""
+    text = Path(core_spice).read_text()
+    units = [len(re.findall(rf"^x\w+ n{number} c{number}b cap_cmim ", text, re.MULTILINE)) for number in (1, 2)]
+    if not all(units):
+        raise ParameterError(f"{core_spice} holds no MIM units of C1 or C2")
+    return units
+
+
+def net_wiring(total_wiring, net):
+    if net not in total_wiring:
+        raise ParameterError(f"the extraction gives net {net} no wiring")
+    return total_wiring[net]
+
+
+def characterise(folder, log_text, total_wiring, pair_wiring, source, units):
     """The model's parameter table for both ranges, from the block deck's results in folder.
 
     total_wiring and pair_wiring are the drawn core's capacitances from the extraction,
-    and source the conductance and capacitance of the bench's source at iin.
+    source the conductance and capacitance of the bench's source at iin, and units the
+    MIM units of C1 and C2.
     """
     figures = log_figures(log_text)
     table = {}
@@ -123,20 +140,20 @@ def characterise(folder, log_text, total_wiring, pair_wiring, source):
         z_cfta3 = admittance(frequency, outputs["i(vz3)"], centre)
         shunt = {
             "iin": [source[0] + xp1_cfta1[0] + xn1_cfta2[0],
-                    source[1] + xp1_cfta1[1] + xn1_cfta2[1] + total_wiring.get("iin", 0.0)],
-            "f1": [xp1_cfta2[0], xp1_cfta2[1] + total_wiring.get("f1", 0.0)],
-            "f2": [z_cfta3[0], z_cfta3[1] + total_wiring.get("f2", 0.0)],
+                    source[1] + xp1_cfta1[1] + xn1_cfta2[1] + net_wiring(total_wiring, "iin")],
+            "f1": [xp1_cfta2[0], xp1_cfta2[1] + net_wiring(total_wiring, "f1")],
+            "f2": [z_cfta3[0], z_cfta3[1] + net_wiring(total_wiring, "f2")],
         }
 
         passives = read(folder, f"passives_{name}.txt", ["frequency", "v(cunit)", "v(fref)"])
         unit = (1 / value_at(passives["frequency"], passives["v(cunit)"], centre)).imag / (2 * np.pi * centre)
         plates = {number: pair_wiring.get(frozenset((f"n{number}", f"c{number}b")), 0.0) for number in (1, 2)}
-        wire = {f"n{number}": total_wiring.get(f"n{number}", 0.0) - plates[number] for number in (1, 2)}
+        wire = {f"n{number}": net_wiring(total_wiring, f"n{number}") - plates[number] for number in (1, 2)}
 
         table[name] = {
             "followers": followers, "pairs": pairs,
-            "c1": UNITS_C1 * unit + plates[1], "c2": UNITS_C2 * unit + plates[2],
-            "lead": 0.1 / abs(figures[f"lead_current_{name}"]),
+            "c1": units[0] * unit + plates[1], "c2": units[1] * unit + plates[2],
+            "lead": LEAD_VOLTAGE / abs(figures[f"lead_current_{name}"]),
             "shunt": shunt, "wire": wire,
             "bias_start_s": bias_start(folder, name),
             "fref_impedance": abs(value_at(passives["frequency"], passives["v(fref)"], centre)),

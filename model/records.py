@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 from measure import spectrum, waveform
 from measure.figures import MeasureError
-from model import parameters
+from model import blocks, parameters
 from model.parameters import ParameterError
 
 STEP = 0.5e-9
@@ -130,7 +129,7 @@ def printed(path):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path} is missing")
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.MULTILINE)}
+    return blocks.log_figures(path.read_text())
 
 
 def thd_points(folder, name):

@@ -87,7 +87,15 @@ model_agreement was open in that run because the model did not exist yet. `make 
 
 The drawn core has its own configuration, `signoff/core.toml`, whose run on the same commit ended SIGNOFF PASS: DRC clean, LVS matched, core_lp_pole_wide met on the extracted core, and the layout fault caught.
 
-The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints. "Crossing runs" in doc/ records the runs at the crossings of the ranges, which CI does not make.
+Three planted faults, each a patch in `tests/faults/` whose first lines call it a deliberate test bug, must each turn a passing item into a failing one in `signoff run`.
+
+| Fault | Configuration | Slip | Must fail |
+|---|---|---|---|
+| vbnc_start_missing | cuatro_biquad | the start-up device of the vbnc replica left out of the distributor | bias_start_narrow |
+| xp1_sink_short | cuatro_biquad | the NMOS sink copy of every xp1 output drawn and sized at two units where its diode has three, which moves the model's γp and the filter's LP gain | lp_gain_wide |
+| narrow_track_space | core | the Metal2 tracks over the CFTA rows drawn 0.2 um apart, under the kit's 0.21 um | the kit's DRC |
+
+The rows that are not met are listed in `signoff/pending`, which CI prints. "Crossing runs" in doc/ records the runs at the crossings of the ranges, which CI does not make.
 
 ## Layout
 
