@@ -245,6 +245,8 @@ The run's verdict was SIGNOFF FAIL, and its spec check failed on the missed row 
 Missed cases
 ------------
 
-Only ss_hot_low misses a row, lp_pole_wide, at 5.92 MHz on the extracted core. The schematic, which has carried no wire loads since the core was drawn, reads 6.02 MHz in ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --schematic --samples 0 -j 1`` on commit ab68bee. The circuit was left as it is, and the case stays listed in the pending list as crossing_pole_hot_low.
+Only ss_hot_low misses a row, lp_pole_wide, at 5.92 MHz on the extracted core. The schematic, which has carried no wire loads since the core was drawn, reads 6.02 MHz in ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --schematic --samples 0 -j 1`` on commit ab68bee. The circuit was left as it is, and the case stays listed in the pending list as crossing_pole_hot_low. "Pole when hot at low supply" records three attempts at it.
 
 The reading of the cause is a loss of headroom in the wide range when hot at low supply. Two further runs on commit ab68bee support it. ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --at vdd=1.2 --out build/diagnose/ac_ss_hot_1v2 -j 1`` gives a wide pole of 6.52 MHz on the extracted core, so the same process and temperature pass at 1.2 V. ``signoff sim signoff/cuatro_biquad.toml cfta --corner slow --samples 0 --at temp=85 --at iref=11.932e-6 --out build/diagnose/cfta_slow_hot -j 1`` puts a CFTA on its own bench at the conditions of ss_hot_low. In the wide range with no input, the low-voltage PMOS cascodes of the ib sources at f, z, zc1 and zc2 (xinsrcc, xzpc, xzc1pc, xzc2pc) sit 26 to 32 mV below their saturation voltage, and the pairs sit at the edge (vds 133 mV against 134 mV). The same bench gives a smallest margin of 77 mV at the locked slow corner, which is cold, in the signoff run recorded in the README, and 64 mV at the conditions of ss_hot_low with ``--at vdd=1.2`` added. The reference current and the thermal voltage both rise with temperature, so the saturation voltage of these weak and moderate inversion devices grows while 1.08 V leaves no room for it. The narrow range carries less current, keeps 57 mV of margin and meets its pole, though 1.56 MHz is its lowest on the extracted core. The locked corners do not cover this case, since the slow corner is cold and the fast corner has 1.32 V.
+
+The attempts showed that the cascodes are not what lowers the pole. With the pcas drop shortened until the cascodes sit in saturation, the pole stays at 5.93 MHz. With only the core raised to 1.2 V it returns to 6.49 MHz. The loss follows the pairs, which sit at the edge of saturation. Their output conductance rises from 41 uS at 1.2 V to 52 uS at 1.08 V while their gm moves by 1.4%, and that conductance loads the pair loads at d1 and d2. d1 sits a load voltage under vdd, so no level of the distributor reaches it. These figures come from plain ngspice runs on copies of the crossing decks, which are not kept.

@@ -158,3 +158,17 @@ Node poles read inside the closed loops
 Cause. The node-pole table of the signal path and CFTA structure document was first made by injecting an ac current at each node of CFTA1 with the filter's loops closed. At d1, d2 and nd2 the loop pulls the node's impedance at low frequency down to about half, so the -3 dB point of that impedance lay far out on its roll-off. On commit ab68bee that method reads 316 MHz at d1 wide, where the node's own pole is 123 MHz, and the table named iin as the lowest node.
 
 Fix. The injections now run with 1 F from n1 and from n2 to ground, which opens the loops and leaves the operating point as it was. At d1 the closed and opened impedances agree within 0.3% at 100 and 200 MHz. The table now names d1 as the lowest node, 15.7 times the wide pole and 25 times the narrow one, and the excess phase it sums is about 0.51 rad wide instead of 0.36. Q was always centred on the measured response and did not move.
+
+Follower input taken as capacitive
+----------------------------------
+
+Cause. The model first gave each follower an input of Rf in parallel with a capacitance, fitted from the block run's input impedance at the nominal pole. The fit came out negative, -0.29 pF wide at typical, because the input impedance rises with frequency: 2.206 kOhm at 100 kHz and 2.212 kOhm plus 71 Ohm reactive at 7.9 MHz wide. xcg's gate line comes from a replica whose own node pole lets the gate follow f as the frequency rises.
+
+Fix. The model takes the input as Rf in series with Lf, 1.43 uH wide and 12.7 uH narrow at typical, and the parameter file rejects a value that is not positive. The model's wide pole then lies within 0.23% of the extracted core's at all three corners in the record runs on commit 7c7ac4c.
+
+Crossing loss put on the cascodes
+---------------------------------
+
+Cause. The crossing document first read the wide pole's loss at ss_hot_low as the ib cascodes leaving saturation, from the one-CFTA bench at the same conditions. A shorter pcas drop that put the cascodes back in saturation left the pole at 5.93 MHz. The loss follows the pairs, whose output conductance loads their loads at 1.08 V.
+
+Fix. The crossing document and the pending list now give the pairs' drain margin as the cause, and "Pole when hot at low supply" records the attempts, of which wider upper self-cascode devices bring the case inside its window. That change is not adopted yet.
