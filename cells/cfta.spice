@@ -51,7 +51,7 @@ xpairn d2 fref tail vss sg13_lv_nmos w=48u l=0.3u ng=8          ; matches xpairp
 
 * pair loads, self-cascode pmos diodes
 xload1 load1m d1 vdd vdd sg13_lv_pmos w=8u l=0.4u ng=2            ; it/2, the lower device of a self-cascode in its linear region
-xload1c d1 d1 load1m vdd sg13_lv_pmos w=8u l=0.2u ng=2          ; upper device, twice the aspect ratio, holds load1m near 70 mV wide and 40 mV narrow
+xload1c d1 d1 load1m vdd sg13_lv_pmos w=8u l=0.2u ng=2          ; upper device, twice the aspect ratio, holds load1m near 70 mV wide and 38 mV narrow
 xload2 load2m d2 vdd vdd sg13_lv_pmos w=8u l=0.4u ng=2            ; matches xload1
 xload2c d2 d2 load2m vdd sg13_lv_pmos w=8u l=0.2u ng=2          ; matches xload1c
 xparkd1 d1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; holds the plus copies off while disabled

@@ -45,7 +45,7 @@ Pins
 Operating conditions
 --------------------
 
-The filter is specified from 1.08 to 1.32 V and from 0 to 85 C, with iref scaled as 10 uA times T / 300.15 K. The rows run at three corners: typical (tt, 1.2 V, 27 C), slow (ss devices with the worst-case passives, 1.08 V, 0 C) and fast (ff devices with the best-case passives, 1.32 V, 85 C). "Crossing runs" gives the other pairings of process, supply and temperature. Of those, slow devices at 85 C and 1.08 V put the wide pole at 5.92 MHz on the extracted core, under its 6 MHz limit, and this case stays open.
+The filter is specified from 1.08 to 1.32 V and from 0 to 85 C, with iref scaled as 10 uA times T / 300.15 K. The rows run at three corners: typical (tt, 1.2 V, 27 C), slow (ss devices with the worst-case passives, 1.08 V, 0 C) and fast (ff devices with the best-case passives, 1.32 V, 85 C). "Crossing runs" gives the other pairings of process, supply and temperature. Of those, slow devices at 85 C and 1.08 V put the wide pole at 5.92 MHz on the extracted core, under its 6 MHz limit (``signoff run crossings/crossings.toml`` on ab68bee), and this case stays open.
 
 Source of each figure
 ---------------------

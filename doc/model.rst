@@ -116,7 +116,7 @@ The row model_agreement holds the wide-range pole of the model within 5% of the 
 
 The model's Q reads up to 2.1% high, and its LP gain at a tenth of the pole lies within 0.05 dB of the circuit's. With the node poles removed, the same parameters at typical give a Q of 0.80 wide and 0.83 narrow and a pole 10% and 6% lower (a scratch evaluation of the model on the typical parameter file, not kept). The excess phase of the loop is therefore what the model must carry.
 
-The model's input-referred noise at 800 kHz, wide range, is 10.9 pA/rtHz at typical, against 15.2 pA/rtHz from the transistor .noise run. The model sums the blocks' noise as uncorrelated sources and takes each pair's noise as one voltage at z. It leaves out the correlation that the shared bias lines give the three CFTAs, so it reads low and stands only as an estimate.
+The model's input-referred noise at 800 kHz, wide range, is 10.9 pA/rtHz at typical in the same run, against 15.2 pA/rtHz from the noise bench's .noise run on the extracted core in the sign-off run on ab68bee. The model sums the blocks' noise as uncorrelated sources and takes each pair's noise as one voltage at z. It leaves out the correlation that the shared bias lines give the three CFTAs, so it reads low and stands only as an estimate.
 
 Tests
 -----

@@ -83,7 +83,7 @@ The project's own rows give these figures in the same run.
 | pair_gm_id_wide, pair_gm_id_narrow | at least 20 | 22.8 and 25.6 at fast | met |
 | outputs_off, six outputs held at 0.6 V while disabled | at most 1 uA at fast | 0.22 uA | met |
 
-model_agreement was open in that run because the model did not exist yet. `make records` on commit 7c7ac4c ran its bench at the three corners with `signoff sim`, and the model's wide pole came within 0.03% to 0.23% of the extracted core's. "Behavioural model" in doc/ describes the model, and the datasheet in doc/ gives the figures of both ranges, the enable edges, the spread under mismatch and the plots.
+model_agreement was open in that run because the model did not exist yet. `.ci/run` on a clean clone of commit 4c60442, whose circuits are those of ab68bee, ended SIGNOFF PASS on both configurations, with all 41 spec items of the filter met and the three planted faults caught. `make records` on commit 7c7ac4c ran its bench at the three corners with `signoff sim`, and the model's wide pole came within 0.03% to 0.23% of the extracted core's. "Behavioural model" in doc/ describes the model, and the datasheet in doc/ gives the figures of both ranges, the enable edges, the spread under mismatch and the plots.
 
 The drawn core has its own configuration, `signoff/core.toml`, whose run on the same commit ended SIGNOFF PASS: DRC clean, LVS matched, core_lp_pole_wide met on the extracted core, and the layout fault caught.
 
