@@ -44,22 +44,22 @@ TERMINALS = {
     "xzc2n": "zc2nm dn vss vss", "xzc2nc": "zc2 zc2gate zc2nm vss",
     "xtail": "tailm vbn vss vss", "xtailc": "tail tailgate tailm vss",
     "xpairp": "d1 z tail vss", "xpairn": "d2 fref tail vss",
-    "xload1": "load1m d1 vdd vdd", "xload1c": "d1 d1 load1m vdd",
-    "xload2": "load2m d2 vdd vdd", "xload2c": "d2 d2 load2m vdd",
+    "xload1": "load1m d1 vdd vdd", "xload1c": "d1 pcas load1m vdd",
+    "xload2": "load2m d2 vdd vdd", "xload2c": "d2 pcas load2m vdd",
     "xparkd1": "d1 en vdd vdd", "xparkd2": "d2 en vdd vdd",
-    "xfeed1": "feed1m d2 vdd vdd", "xfeed1c": "feed1o d2 feed1m vdd", "xfeed1f": "nd2 cg feed1o feed1o",
+    "xfeed1": "feed1m d2 vdd vdd", "xfeed1c": "nd2 pcas feed1m vdd",
     "xnd2": "nd2 nd2 vss vss",
-    "xfeed2": "feed2m d1 vdd vdd", "xfeed2c": "feed2o d1 feed2m vdd", "xfeed2f": "nd1 cg feed2o feed2o",
+    "xfeed2": "feed2m d1 vdd vdd", "xfeed2c": "nd1 pcas feed2m vdd",
     "xnd1": "nd1 nd1 vss vss",
-    "xxp1p": "xp1pm d1 vdd vdd", "xxp1pc": "xp1 d1 xp1pm vdd",
+    "xxp1p": "xp1pm d1 vdd vdd", "xxp1pc": "xp1 pcas xp1pm vdd",
     "xxp1n": "xp1nm nd2 vss vss", "xxp1nc": "xp1 vbnc xp1nm vss",
-    "xxp2p": "xp2pm d1 vdd vdd", "xxp2pc": "xp2 d1 xp2pm vdd",
+    "xxp2p": "xp2pm d1 vdd vdd", "xxp2pc": "xp2 pcas xp2pm vdd",
     "xxp2n": "xp2nm nd2 vss vss", "xxp2nc": "xp2 vbnc xp2nm vss",
-    "xxp3p": "xp3pm d1 vdd vdd", "xxp3pc": "xp3 d1 xp3pm vdd",
+    "xxp3p": "xp3pm d1 vdd vdd", "xxp3pc": "xp3 pcas xp3pm vdd",
     "xxp3n": "xp3nm nd2 vss vss", "xxp3nc": "xp3 vbnc xp3nm vss",
-    "xxn1p": "xn1pm d2 vdd vdd", "xxn1pc": "xn1 d2 xn1pm vdd",
+    "xxn1p": "xn1pm d2 vdd vdd", "xxn1pc": "xn1 pcas xn1pm vdd",
     "xxn1n": "xn1nm nd1 vss vss", "xxn1nc": "xn1 vbnc xn1nm vss",
-    "xxn2p": "xn2pm d2 vdd vdd", "xxn2pc": "xn2 d2 xn2pm vdd",
+    "xxn2p": "xn2pm d2 vdd vdd", "xxn2pc": "xn2 pcas xn2pm vdd",
     "xxn2n": "xn2nm nd1 vss vss", "xxn2nc": "xn2 xn2gate xn2nm vss",
 }
 
@@ -80,8 +80,8 @@ ROWS = [
     ("follower", "nmos", f"tie dummy {FOLLOWER} dummy tie dummy xtail xpsink xtail xrepsink xtail xpsink dummy tie",
      0.0),
     ("pair", "nmos", f"tie dummy {PAIR} dummy tie xenn xparkcg xparkf xparkz tie", 0.0),
-    ("wells", "pmos", "well tie:feed1o xfeed1f well tie:feed2o xfeed2f well tie:fref xrep well tie:f xcg", 1.6),
-    ("mirror", "pmos", "tie dummy " + " ".join(MIRROR + MIRROR[::-1]) + " dummy tie", 1.6),
+    ("wells", "pmos", "well tie:fref xrep well tie:f xcg", 1.6),
+    ("mirror", "pmos", "tie dummy " + " ".join(MIRROR) + " tie " + " ".join(MIRROR[::-1]) + " dummy tie", 1.6),
     ("mirror_upper", "pmos", "tie dummy " + " ".join(name + "c" for name in MIRROR + MIRROR[::-1])
      + " dummy tie", 0.0),
     ("cascodes_p", "pmos", "tie dummy xinsrcc xzpc xrepsrcc xzc1pc xzc2pc dummy tie xenp xparkpbias xparkd1 "
@@ -95,7 +95,7 @@ ROWS = [
 # Metal3 trunks of the CFTA. vdd and vss run at the left edge, and the other nets claim in this order
 # the slot nearest their taps, the most sensitive nodes first
 EDGE = {"vss": 0.3, "vdd": 1.2}
-TRUNKS = ("d1 d2 nd1 nd2 dn tail cg f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 fref feed1o feed2o load1m load2m feed1m "
+TRUNKS = ("d1 d2 nd1 nd2 dn tail cg f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 fref load1m load2m feed1m "
           "feed2m xp1pm xp2pm xp3pm xn1pm xn2pm xp1nm xp2nm xp3nm xn1nm xn2nm znm zc1nm zc2nm zpm zc1pm zc2pm "
           "inm repm tailm pbias pbiasm en enb tailgate zc1gate zc2gate xn2gate vbn vbnc pcas").split()
 
