@@ -17,9 +17,14 @@ rwide wide_source wide 1k
 .include reference_sink.inc
 
 * distributor and buffer as in biquad
-xbias vddb_dut 0 en wide iref enb vbn vbnc pcas ibuf bias
+xbias vddb_dut 0 en wide iref enb line line2 line3 tailline vbnc pcas ibuf bias
 xbuffer vdd_dut 0 enb ibuf fref loop loop fref_buffer
 efref fref_copy 0 fref 0 1
+
+* the core's shared tail diode, and the other CFTAs' lines into diodes of their own
+xtaildiode tailline tailline 0 0 sg13_lv_nmos w=24u l=2u ng=6
+xline2diode line2 line2 0 0 sg13_lv_nmos w=2u l=1u
+xline3diode line3 line3 0 0 sg13_lv_nmos w=2u l=1u
 
 * follower input from a current source with the bench's source impedance
 iinput fref_copy f dc 0 ac 0
@@ -37,11 +42,11 @@ vxp3 xp3 fref_copy dc 0
 vxn1 xn1 fref_copy dc 0
 vxn2 xn2 fref_copy dc 0
 
-xdut vdd_dut 0 enb vbnc fref vbn vbnc pcas f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 vbnc vbnc vbnc cfta
+xdut vdd_dut 0 enb vbnc fref line tailline vbnc pcas f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 vbnc vbnc vbnc cfta
 
 .control
 set num_threads=1
-set nmos = ( xpsinkc xdn xzn xznc xzc1n xzc1nc xzc2n xzc2nc xpairp xpairn xnd1 xnd2 xxp1n xxp1nc xxp2n xxp2nc xxp3n xxp3nc xxn1n xxn1nc xxn2n xxn2nc )
+set nmos = ( xlinediode xpsinkc xdn xzn xznc xzc1n xzc1nc xzc2n xzc2nc xpairp xpairn xnd1 xnd2 xxp1n xxp1nc xxp2n xxp2nc xxp3n xxp3nc xxn1n xxn1nc xxn2n xxn2nc )
 set pmos = ( xinsrc xinsrcc xcg xzp xzpc xzc1p xzc1pc xzc2p xzc2pc xload1c xload2c xfeed1c xfeed1f xfeed2c xfeed2f xxp1pc xxp2pc xxp3pc xxn1pc xxn2pc )
 echo "range input device vds vdsat" > margins.txt
 

@@ -1,4 +1,4 @@
-.subckt bias vddb vss en wide iref enb vbn vbnc pcas ibuf
+.subckt bias vddb vss en wide iref enb cfta1line cfta2line cfta3line tailline vbnc pcas ibuf
 
 * enable and range inverters
 xenp enb en vddb vddb sg13_lv_pmos w=2u l=0.13u              ; drives the parking devices of three CFTAs
@@ -11,7 +11,7 @@ xrefsw refs enb vddb vddb sg13_lv_pmos w=16u l=0.13u        ; same drop per unit
 xref refm iref refs vddb sg13_lv_pmos w=16u l=4u ng=8        ; eight units at 1.25 uA, ru is w=2u l=4u, strong enough that its cascode keeps its margin at the fast corner
 xrefc iref pcasd refm vddb sg13_lv_pmos w=64u l=0.2u ng=16    ; deep weak inversion for a low vdsat, keeps the pin near vddb - vsg
 
-* scaled line current, two units narrow and ten wide
+* scaled line of the distributor's own unit diode, two units narrow and ten wide
 xlinesw linee enb vddb vddb sg13_lv_pmos w=4u l=0.13u         ; each group has its own switches, so no drop is shared
 xlinekeep lines vss linee vddb sg13_lv_pmos w=4u l=0.13u      ; always on, matches the drop of a range switch
 xline linem iref lines vddb sg13_lv_pmos w=4u l=4u ng=2       ; two units, 2.5 uA narrow
@@ -29,17 +29,61 @@ xline3wide line3s wideb line3e vddb sg13_lv_pmos w=6u l=0.13u  ; range switch, a
 xline3 line3m iref line3s vddb sg13_lv_pmos w=6u l=4u ng=3    ; three units of the reference
 xline3c vbn pcasd line3m vddb sg13_lv_pmos w=24u l=0.2u ng=6    ; cascode of its group
 
-* nmos unit line
-xnline vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=2             ; two nu units, nu is w=2u l=1u at 5.6 uA wide
-xwire_vbn vbn vss cparasitic c=60f                            ; line across three CFTAs
+* nmos unit diode of the cascode lines
+* It now sets only vbnc and the scaled part of pcas, since the tails and ib lines copy diodes of their own in the core.
+xnline vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=2             ; two nu units, nu is w=2u l=1u at 6.25 uA wide
+
+* line of cfta1, one nu unit into the diode beside its ib and replica sinks
+xlocal1sw local1e enb vddb vddb sg13_lv_pmos w=2u l=0.13u          ; enable switch, same width per unit as the other groups
+xlocal1keep local1s vss local1e vddb sg13_lv_pmos w=2u l=0.13u   ; always on, matches the drop of a range switch
+xlocal1 local1m iref local1s vddb sg13_lv_pmos w=2u l=4u          ; one unit of the reference, 1.25 uA narrow
+xlocal1c cfta1line pcasd local1m vddb sg13_lv_pmos w=8u l=0.2u ng=2    ; cascode at the density of the other groups' cascodes
+xlocal1addsw local1ae enb vddb vddb sg13_lv_pmos w=8u l=0.13u      ; enable switch of the wide group, four units
+xlocal1addwide local1as wideb local1ae vddb sg13_lv_pmos w=8u l=0.13u ; range switch, as wide as the enable switch
+xlocal1add local1am iref local1as vddb sg13_lv_pmos w=8u l=4u ng=4 ; wide adds four units, so wide is five times narrow
+xlocal1addc cfta1line pcasd local1am vddb sg13_lv_pmos w=32u l=0.2u ng=8 ; cascode of its group
+xwire_cfta1line cfta1line vss cparasitic c=40f                         ; line to one CFTA
+
+* line of cfta2, one nu unit into the diode beside its ib and replica sinks
+xlocal2sw local2e enb vddb vddb sg13_lv_pmos w=2u l=0.13u          ; enable switch, same width per unit as the other groups
+xlocal2keep local2s vss local2e vddb sg13_lv_pmos w=2u l=0.13u   ; always on, matches the drop of a range switch
+xlocal2 local2m iref local2s vddb sg13_lv_pmos w=2u l=4u          ; one unit of the reference, 1.25 uA narrow
+xlocal2c cfta2line pcasd local2m vddb sg13_lv_pmos w=8u l=0.2u ng=2    ; cascode at the density of the other groups' cascodes
+xlocal2addsw local2ae enb vddb vddb sg13_lv_pmos w=8u l=0.13u      ; enable switch of the wide group, four units
+xlocal2addwide local2as wideb local2ae vddb sg13_lv_pmos w=8u l=0.13u ; range switch, as wide as the enable switch
+xlocal2add local2am iref local2as vddb sg13_lv_pmos w=8u l=4u ng=4 ; wide adds four units, so wide is five times narrow
+xlocal2addc cfta2line pcasd local2am vddb sg13_lv_pmos w=32u l=0.2u ng=8 ; cascode of its group
+xwire_cfta2line cfta2line vss cparasitic c=40f                         ; line to one CFTA
+
+* line of cfta3, one nu unit into the diode beside its ib and replica sinks
+xlocal3sw local3e enb vddb vddb sg13_lv_pmos w=2u l=0.13u          ; enable switch, same width per unit as the other groups
+xlocal3keep local3s vss local3e vddb sg13_lv_pmos w=2u l=0.13u   ; always on, matches the drop of a range switch
+xlocal3 local3m iref local3s vddb sg13_lv_pmos w=2u l=4u          ; one unit of the reference, 1.25 uA narrow
+xlocal3c cfta3line pcasd local3m vddb sg13_lv_pmos w=8u l=0.2u ng=2    ; cascode at the density of the other groups' cascodes
+xlocal3addsw local3ae enb vddb vddb sg13_lv_pmos w=8u l=0.13u      ; enable switch of the wide group, four units
+xlocal3addwide local3as wideb local3ae vddb sg13_lv_pmos w=8u l=0.13u ; range switch, as wide as the enable switch
+xlocal3add local3am iref local3as vddb sg13_lv_pmos w=8u l=4u ng=4 ; wide adds four units, so wide is five times narrow
+xlocal3addc cfta3line pcasd local3am vddb sg13_lv_pmos w=32u l=0.2u ng=8 ; cascode of its group
+xwire_cfta3line cfta3line vss cparasitic c=40f                         ; line to one CFTA
+
+* shared tail line of cfta1 and cfta2, into the tail diode between them in the core
+xtailsw taile enb vddb vddb sg13_lv_pmos w=12u l=0.13u              ; enable switch of the base group, six units
+xtailkeep tails vss taile vddb sg13_lv_pmos w=12u l=0.13u           ; always on, matches the drop of a range switch
+xtail tailm iref tails vddb sg13_lv_pmos w=12u l=4u ng=6             ; six units of the reference, 7.5 uA narrow
+xtailc tailline pcasd tailm vddb sg13_lv_pmos w=48u l=0.2u ng=12      ; cascode of its group
+xtailaddsw tailae enb vddb vddb sg13_lv_pmos w=48u l=0.13u          ; enable switch of the wide group, 24 units
+xtailaddwide tailas wideb tailae vddb sg13_lv_pmos w=48u l=0.13u    ; range switch, as wide as the enable switch
+xtailadd tailam iref tailas vddb sg13_lv_pmos w=48u l=4u ng=24       ; wide adds 24 units, 37.5 uA wide in all
+xtailaddc tailline pcasd tailam vddb sg13_lv_pmos w=192u l=0.2u ng=48 ; cascode of its group
+xwire_tailline tailline vss cparasitic c=40f                       ; line to the core's tail diode
 
 * nmos cascode line, a cascode vgs above a replica of the unit diode
 xncsink ncsm vbn vss vss sg13_lv_nmos w=2u l=1u                ; one nu unit
 xncsinkc ncp vbnc ncsm vss sg13_lv_nmos w=4u l=0.3u ng=2       ; one nc unit, so that the copy sits at the line's vds
 xncstart ncp vbn ncsm vss sg13_lv_nmos w=2u l=1u               ; start-up, conducts while vbnc is still low and sits near vgs 0 after
 xncsw ncs enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 7 uA
-xncdiode ncp ncp ncs vddb sg13_lv_pmos w=8u l=1u ng=2          ; turns the unit round
-xncsrc vbnc ncp ncs vddb sg13_lv_pmos w=8u l=1u ng=2           ; uncascoded, since vbnc sits within 0.2 V of vddb at the slow corner
+xncdiode ncp ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8         ; turns the unit round, wide for a low vsg so that xncsinkc keeps 50 mV at ss, 85 C and 1.08 V
+xncsrc vbnc ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8          ; copy of xncdiode, uncascoded since vbnc sits within 0.2 V of vddb at the slow corner
 xnctop vbnc vbnc ncmid vss sg13_lv_nmos w=4u l=0.3u ng=2       ; one nc unit, at the density of the copies' cascodes
 xncbot ncmid ncmid vss vss sg13_lv_nmos w=2u l=1u              ; one nu unit, so that every nmos copy sits at its diode's vds
 xwire_vbnc vbnc vss cparasitic c=60f
@@ -51,16 +95,16 @@ xfixdiode fix fix vss vss sg13_lv_nmos w=2u l=1u           ; one nu unit at 5 uA
 
 * pmos cascode line of the distributor, a fixed drop at the reference's density
 xpdsw pds enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 5 uA
-xpddrop pds pdhigh vss rppd w=0.5u l=100u                      ; 52 kOhm, 0.26 V at 5 uA
+xpddrop pds pdhigh vss rppd w=0.5u l=106u                      ; 55 kOhm, 0.28 V at 5 uA, so that the reference and line devices keep 50 mV at the slow corner
 xpdtop pcasd pcasd pdhigh vddb sg13_lv_pmos w=32u l=0.2u ng=8  ; four units at the density of the reference's cascode
 xpdsink pcasd fix vss vss sg13_lv_nmos w=2u l=1u              ; one unit of the fixed line, and the start-up path of pcasd
 xwire_pcasd pcasd vss cparasitic c=30f
 
 * pmos cascode line, a cascode vsg below a drop that shrinks in the narrow range
-xpcsw pcs enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 11 uA
-xpcdrop pcs pchigh vss rppd w=0.5u l=37.7u                     ; 19.6 kOhm, 0.22 V wide and 0.13 V narrow
-xpctop pcas pcas pchigh vddb sg13_lv_pmos w=8u l=0.3u ng=2     ; two pc units, at the ib cascodes' density when wide
-xpcfixed pcas fix vss vss sg13_lv_nmos w=2u l=1u               ; one unit of the fixed line
+xpcsw pcs enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 16 uA
+xpcdrop pcs pchigh vss rppd w=0.5u l=17u                       ; 8.8 kOhm, 0.14 V wide and 0.10 V narrow, so that the ib sources and their cascodes each keep 50 mV from the slow corner to ss, 85 C and 1.08 V
+xpctop pcas pcas pchigh vddb sg13_lv_pmos w=40u l=0.3u ng=10   ; ten pc units, near the ib cascodes' density when wide
+xpcfixed pcas fix vss vss sg13_lv_nmos w=4u l=1u ng=2          ; two units of the fixed line, so that the drop shrinks less in the narrow range
 xpcscaled pcas vbn vss vss sg13_lv_nmos w=2u l=1u              ; one nu unit, the part that follows the range
 xwire_pcas pcas vss cparasitic c=60f
 

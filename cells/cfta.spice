@@ -1,50 +1,55 @@
-.subckt cfta vdd vss enb tailgate fref vbn vbnc pcas f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 zc1gate zc2gate xn2gate
+.subckt cfta vdd vss enb tailgate fref line tailbias vbnc pcas f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 zc1gate zc2gate xn2gate
 
 * local enable for the pmos parking devices
 xenp en enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u                  ; static level, minimum size
 xenn en enb vss vss sg13_lv_nmos w=0.3u l=0.13u                  ; static level, minimum size
 
+* local diode of the distributor's line current
+* The line arrives as a current, so a vss drop under this CFTA moves the diode and its copies together.
+xlinediode line line vss vss sg13_lv_nmos w=2u l=1u            ; one nu unit at 6.25 uA wide, the density of every nu copy
+xparkline line enb vss vss sg13_lv_nmos w=0.5u l=0.13u           ; minimum size, only parks a node
+
 * local ib line
-xpsink pbiasm vbn vss vss sg13_lv_nmos w=8u l=1u ng=4           ; four nu units, the line runs at ib
+xpsink pbiasm line vss vss sg13_lv_nmos w=8u l=1u ng=4           ; four nu units, the line runs at ib
 xpsinkc pbias vbnc pbiasm vss sg13_lv_nmos w=16u l=0.3u ng=8     ; four nc units, so that ib sits at the line's density
-xpdiode pbias pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=16        ; four pu units, a plain diode since an error of ib cancels at every z output
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=128u l=1u ng=32       ; four pu units of w=32u l=1u, a plain diode since an error of ib cancels at every z output
 xparkpbias pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u          ; holds every ib source off while disabled
 
 * common-gate line from a quarter-current replica of the input device
-xrepsrc repm pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4                ; one pu unit, ib/4 into fref
-xrepsrcc fref pcas repm vdd sg13_lv_pmos w=4u l=0.3u             ; one pc unit
+xrepsrc repm pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8          ; one pu unit, ib/4 into fref
+xrepsrcc fref pcas repm vdd sg13_lv_pmos w=20u l=0.3u ng=5       ; five pc units, the density of the ib cascodes
 xrep cg cg fref fref sg13_lv_pmos w=10u l=0.3u ng=2              ; a quarter of xcg at the same density
-xrepsink cg vbn vss vss sg13_lv_nmos w=2u l=1u              ; one nu unit, ib/4 out of fref
+xrepsink cg line vss vss sg13_lv_nmos w=2u l=1u              ; one nu unit, ib/4 out of fref
 xparkcg cg enb vss vss sg13_lv_nmos w=0.5u l=0.13u               ; minimum size, only parks a node
 
 * follower input branch
-xinsrc inm pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=16            ; ib, four pu units
-xinsrcc f pcas inm vdd sg13_lv_pmos w=16u l=0.3u ng=4            ; low-voltage cascode, so that xinsrc sits at the copies' drain level
+xinsrc inm pbias vdd vdd sg13_lv_pmos w=128u l=1u ng=32          ; ib, four pu units, wide for a vdsat that leaves its cascode 50 mV at ss, 85 C and 1.08 V
+xinsrcc f pcas inm vdd sg13_lv_pmos w=80u l=0.3u ng=20           ; twenty pc units of w=4u, weak inversion for a low vdsat; a cascode so that xinsrc sits at the copies' drain level
 xcg dn cg f f sg13_lv_pmos w=40u l=0.3u ng=8                     ; weak inversion, for rf near 2 kOhm and dn headroom at the slow corner
 xdn dn dn vss vss sg13_lv_nmos w=8u l=1u ng=4                   ; ib+if, four nu units at the line's density
 xparkf f enb vss vss sg13_lv_nmos w=1u l=0.13u                   ; an input current still present flows to vss while disabled
 
 * z, main output, minus the input current
-xzp zpm pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=16               ; ib, four pu units
-xzpc z pcas zpm vdd sg13_lv_pmos w=16u l=0.3u ng=4               ; four pc units
+xzp zpm pbias vdd vdd sg13_lv_pmos w=128u l=1u ng=32             ; ib, four pu units like xinsrc
+xzpc z pcas zpm vdd sg13_lv_pmos w=80u l=0.3u ng=20              ; twenty pc units like xinsrcc
 xzn znm dn vss vss sg13_lv_nmos w=8u l=1u ng=4                  ; copy of xdn, the one mirror of the follower
 xznc z vbnc znm vss sg13_lv_nmos w=16u l=0.3u ng=8               ; four nc units
 xparkz z enb vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; minimum size, only parks a node
 
 * zc1, copy of z
-xzc1p zc1pm pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=16           ; ib, four pu units
-xzc1pc zc1 pcas zc1pm vdd sg13_lv_pmos w=16u l=0.3u ng=4         ; four pc units
+xzc1p zc1pm pbias vdd vdd sg13_lv_pmos w=128u l=1u ng=32         ; ib, four pu units like xinsrc
+xzc1pc zc1 pcas zc1pm vdd sg13_lv_pmos w=80u l=0.3u ng=20        ; twenty pc units like xinsrcc
 xzc1n zc1nm dn vss vss sg13_lv_nmos w=8u l=1u ng=4              ; copy of xdn
 xzc1nc zc1 zc1gate zc1nm vss sg13_lv_nmos w=16u l=0.3u ng=8     ; four nc units, its gate a port so that an unused copy can be cut
 
 * zc2, copy of z
-xzc2p zc2pm pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=16           ; ib, four pu units
-xzc2pc zc2 pcas zc2pm vdd sg13_lv_pmos w=16u l=0.3u ng=4         ; four pc units
+xzc2p zc2pm pbias vdd vdd sg13_lv_pmos w=128u l=1u ng=32         ; ib, four pu units like xinsrc
+xzc2pc zc2 pcas zc2pm vdd sg13_lv_pmos w=80u l=0.3u ng=20        ; twenty pc units like xinsrcc
 xzc2n zc2nm dn vss vss sg13_lv_nmos w=8u l=1u ng=4              ; copy of xdn
 xzc2nc zc2 zc2gate zc2nm vss sg13_lv_nmos w=16u l=0.3u ng=8     ; four nc units, gate a port like xzc1nc
 
 * transconductor pair and tail
-xtail tailm vbn vss vss sg13_lv_nmos w=12u l=1u ng=6            ; it, six nu units straight from the line
+xtail tailm tailbias vss vss sg13_lv_nmos w=24u l=2u ng=6       ; it, six nt units of w=4u l=2u at the nu density, a copy of the shared tail diode with four times the area of six nu units
 xtailc tail tailgate tailm vss sg13_lv_nmos w=24u l=0.3u ng=12   ; six nc units on vbnc, a cascode wherever the tail node leaves room, and off in cfta3
 xpairp d1 z tail vss sg13_lv_nmos w=48u l=0.3u ng=8             ; w/l 160 keeps it/2 in weak inversion, gm/id near 27 wide and 30 narrow
 xpairn d2 fref tail vss sg13_lv_nmos w=48u l=0.3u ng=8          ; matches xpairp

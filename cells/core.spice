@@ -1,16 +1,21 @@
 .include cfta.spice
 
-.subckt core vdd vss enb fref vbn vbnc pcas iin ilp ibp ibpn ihp ibr iap
+.subckt core vdd vss enb fref cfta1line cfta2line cfta3line tailline vbnc pcas iin ilp ibp ibpn ihp ibr iap
 
 * cfta1, integrator on n1, its feedback summed with the input at iin
 * An unused copy is tied to vdd with its nmos cascode gate at vss, so that neither half conducts and it costs no current.
-xcfta1 vdd vss enb vbnc fref vbn vbnc pcas f1 n1 vdd vdd iin ibr iap ilp vdd vss vss vss cfta
+xcfta1 vdd vss enb vbnc fref cfta1line tailline vbnc pcas f1 n1 vdd vdd iin ibr iap ilp vdd vss vss vss cfta
 
 * cfta2, integrator on n2 with the band-pass outputs
-xcfta2 vdd vss enb vbnc fref vbn vbnc pcas f2 n2 ihp vdd f1 ibp iap iin ibpn vbnc vss vbnc cfta
+xcfta2 vdd vss enb vbnc fref cfta2line tailline vbnc pcas f2 n2 ihp vdd f1 ibp iap iin ibpn vbnc vss vbnc cfta
 
-* cfta3, input follower into f2; its pair is switched off
-xcfta3 vdd vss enb vss fref vbn vbnc pcas iin f2 ibr iap vss vss vss vss vss vbnc vbnc vbnc cfta
+* cfta3, input follower into f2; its pair is switched off with its tail gate at vss
+xcfta3 vdd vss enb vss fref cfta3line vss vbnc pcas iin f2 ibr iap vss vss vss vss vss vbnc vbnc vbnc cfta
+
+* shared tail diode of cfta1 and cfta2, drawn between them on their common vss
+* One diode sets both tails, so its error moves gm1 and gm2 together and cancels in q.
+xtaildiode tailline tailline vss vss sg13_lv_nmos w=24u l=2u ng=6  ; six nt units at 37.5 uA wide, the tails' density, 0.56 mV of threshold sigma against 1.95 mV of the old vbn diode
+xparktail tailline enb vss vss sg13_lv_nmos w=0.5u l=0.13u         ; minimum size, only parks a node
 
 * c1 and c2, unit mims of one common-centroid array, bottom plates towards fref
 xc1a n1 c1b cap_cmim w=20.42u l=20.42u                  ; sixteen units, c1 c2 sets the pole on the extracted core
