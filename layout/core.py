@@ -30,10 +30,11 @@ SUPPLIES = {"vdd", "vss"}
 # drain, gate, source and bulk of every device of the CFTA
 TERMINALS = {
     "xenp": "en enb vdd vdd", "xenn": "en enb vss vss",
-    "xpsink": "pbiasm vbn vss vss", "xpsinkc": "pbias vbnc pbiasm vss",
+    "xlinediode": "line line vss vss", "xparkline": "line enb vss vss",
+    "xpsink": "pbiasm line vss vss", "xpsinkc": "pbias vbnc pbiasm vss",
     "xpdiode": "pbias pbias vdd vdd", "xparkpbias": "pbias en vdd vdd",
     "xrepsrc": "repm pbias vdd vdd", "xrepsrcc": "fref pcas repm vdd",
-    "xrep": "cg cg fref fref", "xrepsink": "cg vbn vss vss", "xparkcg": "cg enb vss vss",
+    "xrep": "cg cg fref fref", "xrepsink": "cg line vss vss", "xparkcg": "cg enb vss vss",
     "xinsrc": "inm pbias vdd vdd", "xinsrcc": "f pcas inm vdd", "xcg": "dn cg f f",
     "xdn": "dn dn vss vss", "xparkf": "f enb vss vss",
     "xzp": "zpm pbias vdd vdd", "xzpc": "z pcas zpm vdd",
@@ -42,7 +43,7 @@ TERMINALS = {
     "xzc1n": "zc1nm dn vss vss", "xzc1nc": "zc1 zc1gate zc1nm vss",
     "xzc2p": "zc2pm pbias vdd vdd", "xzc2pc": "zc2 pcas zc2pm vdd",
     "xzc2n": "zc2nm dn vss vss", "xzc2nc": "zc2 zc2gate zc2nm vss",
-    "xtail": "tailm vbn vss vss", "xtailc": "tail tailgate tailm vss",
+    "xtail": "tailm tailbias vss vss", "xtailc": "tail tailgate tailm vss",
     "xpairp": "d1 z tail vss", "xpairn": "d2 fref tail vss",
     "xload1": "load1m d1 vdd vdd", "xload1c": "d1 pcas load1m vdd",
     "xload2": "load2m d2 vdd vdd", "xload2c": "d2 pcas load2m vdd",
@@ -63,7 +64,7 @@ TERMINALS = {
     "xxn2n": "xn2nm nd1 vss vss", "xxn2nc": "xn2 xn2gate xn2nm vss",
 }
 
-CFTA_PORTS = "vdd vss enb tailgate fref vbn vbnc pcas f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 zc1gate zc2gate xn2gate".split()
+CFTA_PORTS = "vdd vss enb tailgate fref line tailbias vbnc pcas f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 zc1gate zc2gate xn2gate".split()
 
 # The rows of the CFTA from the bottom up. A device named n times is drawn as n units that share its fingers.
 # "tie" is a substrate or well tie on the row's bulk net, "tie:NET" one on another well's net, "dummy" a
@@ -77,19 +78,19 @@ ROWS = [
     ("cascodes", "nmos", "tie dummy xpsinkc xznc xzc1nc xtailc xzc2nc xpsinkc tie xznc xzc1nc xtailc xzc2nc "
      "xtailc dummy tie dummy xxp1nc xxn1nc xxp2nc xxn2nc xxp3nc dummy tie", 0.0),
     ("sinks", "nmos", f"tie dummy {SINK} dummy tie", 0.0),
-    ("follower", "nmos", f"tie dummy {FOLLOWER} dummy tie dummy xtail xpsink xtail xrepsink xtail xpsink dummy tie",
-     0.0),
-    ("pair", "nmos", f"tie dummy {PAIR} dummy tie xenn xparkcg xparkf xparkz tie", 0.0),
+    ("follower", "nmos", f"tie dummy {FOLLOWER} dummy tie dummy xtail xtail xtail dummy tie dummy xpsink xpsink xrepsink "
+     "xlinediode xpsink xpsink dummy tie", 0.0),
+    ("pair", "nmos", f"tie dummy {PAIR} dummy tie xenn xparkcg xparkf xparkz xparkline tie", 0.0),
     ("wells", "pmos", "well tie:fref xrep well tie:f xcg", 1.6),
     ("mirror", "pmos", "tie dummy " + " ".join(MIRROR) + " tie " + " ".join(MIRROR[::-1]) + " dummy tie", 1.6),
     ("mirror_upper", "pmos", "tie dummy " + " ".join(name + "c" for name in MIRROR + MIRROR[::-1])
      + " dummy tie", 0.0),
-    ("cascodes_p", "pmos", "tie dummy xinsrcc xzpc xrepsrcc xzc1pc xzc2pc dummy tie xenp xparkpbias xparkd1 "
+    ("cascodes_p", "pmos", "tie dummy xinsrcc xzpc xrepsrcc tie xzc1pc xzc2pc dummy tie xenp xparkpbias xparkd1 "
      "xparkd2 tie", 0.0),
-    ("sources", "pmos", "tie dummy xzc2p xzc1p xzp xpdiode xinsrc tie xinsrc xpdiode xzp xzc1p xzc2p dummy tie",
-     0.0),
-    ("sources_upper", "pmos", "tie dummy xinsrc xpdiode xzp xzc1p xzc2p tie xrepsrc tie xzc2p xzc1p xzp xpdiode "
-     "xinsrc dummy tie", 0.0),
+    ("sources", "pmos", "tie dummy xzc2p xzc1p tie xzp xpdiode xinsrc dummy tie", 0.0),
+    ("sources_second", "pmos", "tie dummy xinsrc xpdiode tie xzp xzc1p xzc2p dummy tie", 0.0),
+    ("sources_third", "pmos", "tie dummy xzc2p xzc1p tie xzp xpdiode xinsrc dummy tie", 0.0),
+    ("sources_fourth", "pmos", "tie dummy xinsrc xpdiode tie xzp xzc1p xzc2p dummy tie xrepsrc tie", 0.0),
 ]
 
 # Metal3 trunks of the CFTA. vdd and vss run at the left edge, and the other nets claim in this order
@@ -97,19 +98,41 @@ ROWS = [
 EDGE = {"vss": 0.3, "vdd": 1.2}
 TRUNKS = ("d1 d2 nd1 nd2 dn tail cg f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 fref load1m load2m feed1m "
           "feed2m xp1pm xp2pm xp3pm xn1pm xn2pm xp1nm xp2nm xp3nm xn1nm xn2nm znm zc1nm zc2nm zpm zc1pm zc2pm "
-          "inm repm tailm pbias pbiasm en enb tailgate zc1gate zc2gate xn2gate vbn vbnc pcas").split()
+          "inm repm tailm pbias pbiasm en enb tailgate zc1gate zc2gate xn2gate line tailbias vbnc pcas").split()
 
 # CFTA port to core net, for cfta1 to cfta3 as in cells/core.spice
 INSTANCES = [
-    ("cfta1", "vdd vss enb vbnc fref vbn vbnc pcas f1 n1 vdd vdd iin ibr iap ilp vdd vss vss vss"),
-    ("cfta2", "vdd vss enb vbnc fref vbn vbnc pcas f2 n2 ihp vdd f1 ibp iap iin ibpn vbnc vss vbnc"),
-    ("cfta3", "vdd vss enb vss fref vbn vbnc pcas iin f2 ibr iap vss vss vss vss vss vbnc vbnc vbnc"),
+    ("cfta1", "vdd vss enb vbnc fref cfta1line tailline vbnc pcas f1 n1 vdd vdd iin ibr iap ilp vdd vss vss vss"),
+    ("cfta2", "vdd vss enb vbnc fref cfta2line tailline vbnc pcas f2 n2 ihp vdd f1 ibp iap iin ibpn vbnc vss vbnc"),
+    ("cfta3", "vdd vss enb vss fref cfta3line vss vbnc pcas iin f2 ibr iap vss vss vss vss vss vbnc vbnc vbnc"),
 ]
-CORE_PORTS = "vdd vss enb fref vbn vbnc pcas iin ilp ibp ibpn ihp ibr iap".split()
+class Block:
+    """A drawn cell of rows: its devices' terminals, its ports and the order its trunks claim slots in."""
+
+    def __init__(self, name, rows, terminals, ports, trunks):
+        self.name = name
+        self.rows = rows
+        self.terminals = terminals
+        self.ports = ports
+        self.trunks = trunks
+
+
+CFTA = Block("cfta", ROWS, TERMINALS, CFTA_PORTS, TRUNKS)
+
+# The tail diode that CFTA1 and CFTA2 share sits between them, each half of it beside one CFTA.
+TAIL_DIODE = Block(
+    "tail_diode",
+    [("diode", "nmos", "tie dummy xtaildiode xtaildiode xtaildiode dummy tie xparktail tie", 0.0)],
+    {"xtaildiode": "tailline tailline vss vss", "xparktail": "tailline enb vss vss"},
+    ["vss", "enb", "tailline"],
+    ["tailline", "enb"],
+)
+
+CORE_PORTS = "vdd vss enb fref cfta1line cfta2line cfta3line tailline vbnc pcas iin ilp ibp ibpn ihp ibr iap".split()
 
 # Core bus in Metal4, from the top down. The quiet lines part the signal lines, n1 and n2 are kept apart,
 # and the array's nets lie next to it with a second vss line for its dummies.
-BUS = "vss ilp enb ibp vbn ibpn vbnc ihp pcas ibr iap vdd iin f1 f2 fref n2 c2b n1 c1b vss".split()
+BUS = "vss ilp enb ibp cfta1line cfta2line cfta3line tailline ibpn vbnc ihp pcas ibr iap vdd iin f1 f2 fref n2 c2b n1 c1b vss".split()
 BUS_SPACE = 0.8
 
 # Common-centroid MIM array from the bottom row up: a is C1 (n1 over c1b), b is C2 (n2 over c2b),
@@ -225,21 +248,21 @@ def mos_unit(model, x, finger, length, fingers, terminals):
     return Unit("mos", x, fingers * pitch + 0.3, finger, strips, gate, contacts, parameters, model)
 
 
-def unit_counts():
+def unit_counts(rows):
     """How many units each device is drawn as, over all rows."""
     counts = {}
-    for _, _, text, _ in ROWS:
+    for _, _, text, _ in rows:
         for token in text.split():
             if token.startswith("x"):
                 counts[token] = counts.get(token, 0) + 1
     return counts
 
 
-def layout_row(kind, tokens, sizes):
+def layout_row(kind, tokens, sizes, block):
     """Place a row's units left to right from x = 0 and give them with the row's NWell groups."""
     bulk = "vdd" if kind == "pmos" else "vss"
     model = f"sg13_lv_{kind}"
-    counts = unit_counts()
+    counts = unit_counts(block.rows)
     units, wells = [], []
     x = 0.0
     previous = None
@@ -269,7 +292,7 @@ def layout_row(kind, tokens, sizes):
             assert rest == 0, f"{token}: {device['ng']} fingers do not split into {counts[token]} units"
             finger = device["w"] / device["ng"]
             assert abs(finger / 0.01 - round(finger / 0.01)) < 1e-6, f"{token}: finger width {finger} um off grid"
-            unit = mos_unit(model, x, finger, device["l"], fingers, TERMINALS[token].split())
+            unit = mos_unit(model, x, finger, device["l"], fingers, block.terminals[token].split())
         units.append(unit)
         if wells:
             wells[-1].append(unit)
@@ -278,8 +301,8 @@ def layout_row(kind, tokens, sizes):
     return units, wells
 
 
-def draw_cfta(layout, kit, sizes):
-    cell = layout.create_cell("cfta")
+def draw_block(layout, kit, sizes, block):
+    cell = layout.create_cell(block.name)
     draw = Drawing(layout, cell)
     origin = EDGE["vdd"] + SUPPLY / 2 + 1.0
 
@@ -287,8 +310,8 @@ def draw_cfta(layout, kit, sizes):
     y = 0.0
     bottom = None
     right = origin
-    for name, kind, text, space in ROWS:
-        units, wells = layout_row(kind, text.split(), sizes)
+    for name, kind, text, space in block.rows:
+        units, wells = layout_row(kind, text.split(), sizes, block)
         height = max(unit.height for unit in units)
 
         # gate nets below the row, source and drain nets over and above it
@@ -345,7 +368,7 @@ def draw_cfta(layout, kit, sizes):
 
     # Metal2 tracks out to the trunks, which run in Metal3
     floor = bottom - 1.0
-    trunks = place_trunks(taps, floor, origin, right)
+    trunks = place_trunks(taps, floor, origin, right, block)
     for net, points in taps.items():
         width = SUPPLY if net in SUPPLIES else SIGNAL
         levels = sorted({level for level, _, _ in points})
@@ -359,13 +382,13 @@ def draw_cfta(layout, kit, sizes):
                 draw.via2(trunks[net][0], level, width)
         if net in trunks:
             trunk_x, trunk_width = trunks[net]
-            low = floor if net in CFTA_PORTS else levels[0] - 0.145
+            low = floor if net in block.ports else levels[0] - 0.145
             draw.box("Metal3", trunk_x - trunk_width / 2, low, trunk_x + trunk_width / 2, levels[-1] + 0.145)
-    ports = {net: trunks[net] for net in CFTA_PORTS}
+    ports = {net: trunks[net] for net in block.ports}
     return cell, ports, floor
 
 
-def place_trunks(taps, floor, left, right):
+def place_trunks(taps, floor, left, right, block):
     """A Metal3 trunk for every net on more than one track and for every port.
 
     vdd and vss run at the cell's left edge. Every other net takes, in the order of TRUNKS, the free slot
@@ -375,13 +398,13 @@ def place_trunks(taps, floor, left, right):
     taken = []
     slots = [left + 0.3 + index * TRUNK_PITCH for index in range(int((right - left - 0.6) / TRUNK_PITCH) + 1)]
     needed = {net for net, points in taps.items()
-              if net in CFTA_PORTS or len({level for level, _, _ in points}) > 1} - SUPPLIES
-    assert needed <= set(TRUNKS), f"no trunk order for {sorted(needed - set(TRUNKS))}"
-    for net in TRUNKS:
+              if net in block.ports or len({level for level, _, _ in points}) > 1} - SUPPLIES
+    assert needed <= set(block.trunks), f"no trunk order for {sorted(needed - set(block.trunks))}"
+    for net in block.trunks:
         if net not in needed:
             continue
         levels = [level for level, _, _ in taps[net]]
-        low = floor if net in CFTA_PORTS else min(levels) - 0.5
+        low = floor if net in block.ports else min(levels) - 0.5
         high = max(levels) + 0.5
         xs = sorted(x for _, x, _ in taps[net])
         middle = xs[len(xs) // 2]
@@ -523,13 +546,16 @@ def main():
     for name in TERMINALS:
         assert name in sizes, f"{name} is not in cells/cfta.spice"
     missing = [name for name, device in sizes.items() if device["model"].startswith("sg13") and name not in TERMINALS]
+    missing += [name for name, device in core_sizes.items()
+                if device["model"].startswith("sg13") and name not in TAIL_DIODE.terminals]
     assert not missing, f"devices not drawn: {missing}"
 
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     kit = Kit(layout)
-    cfta, ports, floor = draw_cfta(layout, kit, sizes)
+    cfta = draw_block(layout, kit, sizes, CFTA)
+    tail_diode = draw_block(layout, kit, core_sizes, TAIL_DIODE)
     top = layout.create_cell("core")
     draw = Drawing(layout, top)
 
@@ -547,13 +573,19 @@ def main():
     lower = {line["net"]: line for line in reversed(lines)}
     upper = {line["net"]: line for line in lines}
 
-    # three CFTAs above the bus, with cfta1's vss trunk running on down to the array's vss line
-    box = cfta.dbbox()
+    # cfta1, the shared tail diode, cfta2 and cfta3 side by side above the bus, with cfta1's vss trunk
+    # running on down to the array's vss line
+    mapping = dict(INSTANCES)
+    placements = [(cfta, CFTA, mapping["cfta1"]), (tail_diode, TAIL_DIODE, " ".join(TAIL_DIODE.ports)),
+                  (cfta, CFTA, mapping["cfta2"]), (cfta, CFTA, mapping["cfta3"])]
     segments = []
-    for number, (_, text) in enumerate(INSTANCES):
-        left = number * (box.width() + 4.0) - box.left
-        draw.place(cfta, left, bus_top - floor)
-        for port, net in zip(CFTA_PORTS, text.split()):
+    right = 0.0
+    for number, ((cell, ports, floor), block, text) in enumerate(placements):
+        box = cell.dbbox()
+        left = right - box.left + (4.0 if number else 0.0)
+        draw.place(cell, left, bus_top - floor)
+        right = left + box.right
+        for port, net in zip(block.ports, text.split()):
             px, width = ports[port]
             px += left
             reached = [upper[net]] + ([lower[net]] if number == 0 and port == "vss" else [])
@@ -565,7 +597,7 @@ def main():
             segments.append((net, px, width, low, bus_top))
 
     # lead resistors beside cfta3, above the bus
-    resistor_risers = draw_resistors(draw, kit, core_sizes, left + box.right + 3.0, bus_top)
+    resistor_risers = draw_resistors(draw, kit, core_sizes, right + 3.0, bus_top)
     for net, px, end in array_risers + resistor_risers:
         line = lower[net]
         low, high = min(end, line["y"] - 0.145), max(end, line["y"] + 0.145)
