@@ -17,7 +17,7 @@ rwide wide_source wide 1k
 .include reference_sink.inc
 
 * distributor and buffer as in biquad
-xbias vddb_dut 0 en wide iref enb line line2 line3 tailline vbnc pcas ibuf bias
+xbias vddb_dut 0 en wide iref enb line line2 line3 tailline vbnc pcas pcasl ibuf bias
 xbuffer vdd_dut 0 enb ibuf fref loop loop fref_buffer
 efref fref_copy 0 fref 0 1
 
@@ -42,7 +42,7 @@ vxp3 xp3 fref_copy dc 0
 vxn1 xn1 fref_copy dc 0
 vxn2 xn2 fref_copy dc 0
 
-xdut vdd_dut 0 enb vbnc fref line tailline vbnc pcas f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 vbnc vbnc vbnc cfta
+xdut vdd_dut 0 enb vbnc fref line tailline vbnc pcas pcasl f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 vbnc vbnc vbnc cfta
 
 .control
 set num_threads=1

@@ -29,8 +29,8 @@ efref fref_copy 0 fref 0 1
 cexternal fref 0 {fref_load}
 
 * the filter as biquad joins it, with the buffer's loop opened
-xbias vddb_dut 0 en wide iref enb cfta1line cfta2line cfta3line tailline vbnc pcas ibuf bias
-xcore vdd_dut 0 enb fref cfta1line cfta2line cfta3line tailline vbnc pcas iin ilp ibp ibpn ihp ibr iap core
+xbias vddb_dut 0 en wide iref enb cfta1line cfta2line cfta3line tailline vbnc pcas pcasl ibuf bias
+xcore vdd_dut 0 enb fref cfta1line cfta2line cfta3line tailline vbnc pcas pcasl iin ilp ibp ibpn ihp ibr iap core
 xbuffer vdd_dut 0 enb ibuf fref loop_in loop_out fref_buffer
 
 * Tian probe, a series voltage source at the break and a current into its driving side

@@ -17,7 +17,7 @@ rwide wide_source wide 1k
 .include reference_sink.inc
 
 * distributor and buffer as in biquad, loaded by three CFTAs as in core
-xbias vddb_dut 0 en wide iref enb line1 line2 line3 tailline vbnc pcas ibuf bias
+xbias vddb_dut 0 en wide iref enb line1 line2 line3 tailline vbnc pcas pcasl ibuf bias
 xbuffer vdd_dut 0 enb ibuf fref loop loop fref_buffer
 efref fref_copy 0 fref 0 1
 
@@ -32,7 +32,7 @@ vxp11 xp11 fref_copy dc 0 ac 0
 vxp21 xp21 fref_copy dc 0 ac 0
 vxp31 xp31 fref_copy dc 0 ac 0
 vxn11 xn11 fref_copy dc 0 ac 0
-xcfta1 vdd_dut 0 enb vbnc fref line1 tailline vbnc pcas f1 z1 vdd_dut vdd_dut xp11 xp21 xp31 xn11 vdd_dut 0 0 0 cfta
+xcfta1 vdd_dut 0 enb vbnc fref line1 tailline vbnc pcas pcasl f1 z1 vdd_dut vdd_dut xp11 xp21 xp31 xn11 vdd_dut 0 0 0 cfta
 
 * cfta2, with only zc2 cut
 iinput2 fref_copy f2 dc 0 ac 0
@@ -44,14 +44,14 @@ vxp22 xp22 fref_copy dc 0 ac 0
 vxp32 xp32 fref_copy dc 0 ac 0
 vxn12 xn12 fref_copy dc 0 ac 0
 vxn22 xn22 fref_copy dc 0 ac 0
-xcfta2 vdd_dut 0 enb vbnc fref line2 tailline vbnc pcas f2 z2 zc12 vdd_dut xp12 xp22 xp32 xn12 xn22 vbnc 0 vbnc cfta
+xcfta2 vdd_dut 0 enb vbnc fref line2 tailline vbnc pcas pcasl f2 z2 zc12 vdd_dut xp12 xp22 xp32 xn12 xn22 vbnc 0 vbnc cfta
 
 * cfta3, the follower alone, its pair off and its x outputs at vss
 iinput3 fref_copy f3 dc 0 ac 0
 vz3 z3 fref_copy dc 0 ac 0
 vzc13 zc13 fref_copy dc 0 ac 0
 vzc23 zc23 fref_copy dc 0 ac 0
-xcfta3 vdd_dut 0 enb 0 fref line3 0 vbnc pcas f3 z3 zc13 zc23 0 0 0 0 0 vbnc vbnc vbnc cfta
+xcfta3 vdd_dut 0 enb 0 fref line3 0 vbnc pcas pcasl f3 z3 zc13 zc23 0 0 0 0 0 vbnc vbnc vbnc cfta
 
 * unit transresistances that read output currents for the noise runs
 hzsense1 zsense1 0 vz1 1

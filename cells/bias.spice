@@ -1,4 +1,4 @@
-.subckt bias vddb vss en wide iref enb cfta1line cfta2line cfta3line tailline vbnc pcas ibuf
+.subckt bias vddb vss en wide iref enb cfta1line cfta2line cfta3line tailline vbnc pcas pcasl ibuf
 
 * enable and range inverters
 xenp enb en vddb vddb sg13_lv_pmos w=2u l=0.13u              ; drives the parking devices of three CFTAs
@@ -71,10 +71,10 @@ xtailsw taile enb vddb vddb sg13_lv_pmos w=12u l=0.13u              ; enable swi
 xtailkeep tails vss taile vddb sg13_lv_pmos w=12u l=0.13u           ; always on, matches the drop of a range switch
 xtail tailm iref tails vddb sg13_lv_pmos w=12u l=4u ng=6             ; six units of the reference, 7.5 uA narrow
 xtailc tailline pcasd tailm vddb sg13_lv_pmos w=48u l=0.2u ng=12      ; cascode of its group
-xtailaddsw tailae enb vddb vddb sg13_lv_pmos w=48u l=0.13u          ; enable switch of the wide group, 24 units
-xtailaddwide tailas wideb tailae vddb sg13_lv_pmos w=48u l=0.13u    ; range switch, as wide as the enable switch
-xtailadd tailam iref tailas vddb sg13_lv_pmos w=48u l=4u ng=24       ; wide adds 24 units, 37.5 uA wide in all
-xtailaddc tailline pcasd tailam vddb sg13_lv_pmos w=192u l=0.2u ng=48 ; cascode of its group
+xtailaddsw tailae enb vddb vddb sg13_lv_pmos w=44u l=0.13u          ; enable switch of the wide group, 22 units
+xtailaddwide tailas wideb tailae vddb sg13_lv_pmos w=44u l=0.13u    ; range switch, as wide as the enable switch
+xtailadd tailam iref tailas vddb sg13_lv_pmos w=44u l=4u ng=22       ; wide adds 22 units, 35 uA wide in all, 4.67 times narrow to centre both ranges
+xtailaddc tailline pcasd tailam vddb sg13_lv_pmos w=176u l=0.2u ng=44 ; cascode of its group
 xwire_tailline tailline vss cparasitic c=40f                       ; line to the core's tail diode
 
 * nmos cascode line, a cascode vgs above a replica of the unit diode
@@ -108,6 +108,14 @@ xpcfixed pcas fix vss vss sg13_lv_nmos w=4u l=1u ng=2          ; two units of th
 xpcscaled pcas vbn vss vss sg13_lv_nmos w=2u l=1u              ; one nu unit, the part that follows the range
 xwire_pcas pcas vss cparasitic c=60f
 
+* pmos cascode line of the pair loads and their copies, a fixed drop above a replica of their cascode
+xplsw pls enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 5 uA
+xpldrop pls plhigh vss rppd w=0.5u l=23u                       ; 12 kOhm, 0.2 V wide and 0.14 V narrow
+xpltop pcasl pcasl plhigh vddb sg13_lv_pmos w=20u l=0.2u ng=4  ; at the density of the load cascodes when wide
+xplsink pcasl fix vss vss sg13_lv_nmos w=4u l=1u ng=2         ; two units of the fixed line
+xplscaled pcasl vbn vss vss sg13_lv_nmos w=2u l=1u            ; one nu unit, the part that follows the range
+xwire_pcasl pcasl vss cparasitic c=60f
+
 * fref_buffer bias, 5 uA in both ranges
 xbufsw bufs enb vddb vddb sg13_lv_pmos w=2u l=0.13u            ; under 10 mV drop at 10 uA
 xbuf bufm iref bufs vddb sg13_lv_pmos w=8u l=4u ng=4        ; four units of the reference
@@ -119,6 +127,7 @@ xparkvbnc vbnc enb vss vss sg13_lv_nmos w=0.5u l=0.13u         ; low, so that ev
 xparkncp ncp en vddb vddb sg13_lv_pmos w=0.5u l=0.13u          ; minimum size, only parks a node
 xparkfix fix enb vss vss sg13_lv_nmos w=0.5u l=0.13u           ; minimum size, only parks a node
 xparkpcas pcas en vddb vddb sg13_lv_pmos w=0.5u l=0.13u        ; high, so that every pmos cascode of the core is off
+xparkpcasl pcasl en vddb vddb sg13_lv_pmos w=0.5u l=0.13u      ; high, so that every load cascode of the core is off
 xparkpcasd pcasd en vddb vddb sg13_lv_pmos w=0.5u l=0.13u      ; minimum size, only parks a node
 xparkiref iref enb vss vss sg13_lv_nmos w=0.5u l=0.13u         ; minimum size, only parks a node
 

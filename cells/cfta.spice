@@ -1,4 +1,4 @@
-.subckt cfta vdd vss enb tailgate fref line tailbias vbnc pcas f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 zc1gate zc2gate xn2gate
+.subckt cfta vdd vss enb tailgate fref line tailbias vbnc pcas pcasl f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 zc1gate zc2gate xn2gate
 
 * local enable for the pmos parking devices
 xenp en enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u                  ; static level, minimum size
@@ -54,49 +54,49 @@ xtailc tail tailgate tailm vss sg13_lv_nmos w=24u l=0.3u ng=12   ; six nc units 
 xpairp d1 z tail vss sg13_lv_nmos w=48u l=0.3u ng=8             ; w/l 160 keeps it/2 in weak inversion, gm/id near 27 wide and 30 narrow
 xpairn d2 fref tail vss sg13_lv_nmos w=48u l=0.3u ng=8          ; matches xpairp
 
-* pair loads, low-voltage cascode pmos diodes on pcas
+* pair loads, low-voltage cascode pmos diodes on pcasl
 xload1 load1m d1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4            ; it/2 near weak inversion, so d1 sits low and the pair keeps its drain margin at ss, 85 C, 1.08 V
-xload1c d1 pcas load1m vdd sg13_lv_pmos w=8u l=0.2u ng=2           ; at the pc units' density, so pcas holds load1m where it holds every copy's lower drain
+xload1c d1 pcasl load1m vdd sg13_lv_pmos w=24u l=0.2u ng=6           ; the density of the pcasl replica when wide, so pcasl holds load1m where it holds every copy's lower drain
 xload2 load2m d2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4            ; matches xload1
-xload2c d2 pcas load2m vdd sg13_lv_pmos w=8u l=0.2u ng=2           ; matches xload1c
+xload2c d2 pcasl load2m vdd sg13_lv_pmos w=24u l=0.2u ng=6           ; matches xload1c
 xparkd1 d1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; holds the plus copies off while disabled
 xparkd2 d2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; holds the minus copies off while disabled
 
 * nmos diodes for the sinking halves, fed by cascoded copies of the loads
 xfeed1 feed1m d2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4            ; copy of xload2
-xfeed1c nd2 pcas feed1m vdd sg13_lv_pmos w=8u l=0.2u ng=2          ; cascode, so the copy needs no drain level of its own
+xfeed1c nd2 pcasl feed1m vdd sg13_lv_pmos w=24u l=0.2u ng=6          ; cascode, so the copy needs no drain level of its own
 xnd2 nd2 nd2 vss vss sg13_lv_nmos w=6u l=1u ng=3                ; it/2 at the line's density, three nu units
 xfeed2 feed2m d1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4            ; copy of xload1
-xfeed2c nd1 pcas feed2m vdd sg13_lv_pmos w=8u l=0.2u ng=2          ; cascode
+xfeed2c nd1 pcasl feed2m vdd sg13_lv_pmos w=24u l=0.2u ng=6          ; cascode
 xnd1 nd1 nd1 vss vss sg13_lv_nmos w=6u l=1u ng=3                ; it/2 at the line's density, three nu units
 
 * xp1, plus half sourced, minus half sunk
 xxp1p xp1pm d1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; copy of xload1
-xxp1pc xp1 pcas xp1pm vdd sg13_lv_pmos w=8u l=0.2u ng=2           ; cascode
+xxp1pc xp1 pcasl xp1pm vdd sg13_lv_pmos w=24u l=0.2u ng=6           ; cascode
 xxp1n xp1nm nd2 vss vss sg13_lv_nmos w=6u l=1u ng=3             ; copy of xnd2
 xxp1nc xp1 vbnc xp1nm vss sg13_lv_nmos w=12u l=0.3u ng=6         ; three nc units
 
 * xp2
 xxp2p xp2pm d1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; copy of xload1
-xxp2pc xp2 pcas xp2pm vdd sg13_lv_pmos w=8u l=0.2u ng=2           ; cascode
+xxp2pc xp2 pcasl xp2pm vdd sg13_lv_pmos w=24u l=0.2u ng=6           ; cascode
 xxp2n xp2nm nd2 vss vss sg13_lv_nmos w=6u l=1u ng=3             ; copy of xnd2
 xxp2nc xp2 vbnc xp2nm vss sg13_lv_nmos w=12u l=0.3u ng=6         ; three nc units
 
 * xp3
 xxp3p xp3pm d1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; copy of xload1
-xxp3pc xp3 pcas xp3pm vdd sg13_lv_pmos w=8u l=0.2u ng=2           ; cascode
+xxp3pc xp3 pcasl xp3pm vdd sg13_lv_pmos w=24u l=0.2u ng=6           ; cascode
 xxp3n xp3nm nd2 vss vss sg13_lv_nmos w=6u l=1u ng=3             ; copy of xnd2
 xxp3nc xp3 vbnc xp3nm vss sg13_lv_nmos w=12u l=0.3u ng=6         ; three nc units
 
 * xn1, minus half sourced, plus half sunk
 xxn1p xn1pm d2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; copy of xload2
-xxn1pc xn1 pcas xn1pm vdd sg13_lv_pmos w=8u l=0.2u ng=2           ; cascode
+xxn1pc xn1 pcasl xn1pm vdd sg13_lv_pmos w=24u l=0.2u ng=6           ; cascode
 xxn1n xn1nm nd1 vss vss sg13_lv_nmos w=6u l=1u ng=3             ; copy of xnd1
 xxn1nc xn1 vbnc xn1nm vss sg13_lv_nmos w=12u l=0.3u ng=6         ; three nc units
 
 * xn2
 xxn2p xn2pm d2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; copy of xload2
-xxn2pc xn2 pcas xn2pm vdd sg13_lv_pmos w=8u l=0.2u ng=2           ; cascode
+xxn2pc xn2 pcasl xn2pm vdd sg13_lv_pmos w=24u l=0.2u ng=6           ; cascode
 xxn2n xn2nm nd1 vss vss sg13_lv_nmos w=6u l=1u ng=3             ; copy of xnd1
 xxn2nc xn2 xn2gate xn2nm vss sg13_lv_nmos w=12u l=0.3u ng=6         ; three nc units, gate a port like xzc1nc
 

@@ -45,26 +45,26 @@ TERMINALS = {
     "xzc2n": "zc2nm dn vss vss", "xzc2nc": "zc2 zc2gate zc2nm vss",
     "xtail": "tailm tailbias vss vss", "xtailc": "tail tailgate tailm vss",
     "xpairp": "d1 z tail vss", "xpairn": "d2 fref tail vss",
-    "xload1": "load1m d1 vdd vdd", "xload1c": "d1 pcas load1m vdd",
-    "xload2": "load2m d2 vdd vdd", "xload2c": "d2 pcas load2m vdd",
+    "xload1": "load1m d1 vdd vdd", "xload1c": "d1 pcasl load1m vdd",
+    "xload2": "load2m d2 vdd vdd", "xload2c": "d2 pcasl load2m vdd",
     "xparkd1": "d1 en vdd vdd", "xparkd2": "d2 en vdd vdd",
-    "xfeed1": "feed1m d2 vdd vdd", "xfeed1c": "nd2 pcas feed1m vdd",
+    "xfeed1": "feed1m d2 vdd vdd", "xfeed1c": "nd2 pcasl feed1m vdd",
     "xnd2": "nd2 nd2 vss vss",
-    "xfeed2": "feed2m d1 vdd vdd", "xfeed2c": "nd1 pcas feed2m vdd",
+    "xfeed2": "feed2m d1 vdd vdd", "xfeed2c": "nd1 pcasl feed2m vdd",
     "xnd1": "nd1 nd1 vss vss",
-    "xxp1p": "xp1pm d1 vdd vdd", "xxp1pc": "xp1 pcas xp1pm vdd",
+    "xxp1p": "xp1pm d1 vdd vdd", "xxp1pc": "xp1 pcasl xp1pm vdd",
     "xxp1n": "xp1nm nd2 vss vss", "xxp1nc": "xp1 vbnc xp1nm vss",
-    "xxp2p": "xp2pm d1 vdd vdd", "xxp2pc": "xp2 pcas xp2pm vdd",
+    "xxp2p": "xp2pm d1 vdd vdd", "xxp2pc": "xp2 pcasl xp2pm vdd",
     "xxp2n": "xp2nm nd2 vss vss", "xxp2nc": "xp2 vbnc xp2nm vss",
-    "xxp3p": "xp3pm d1 vdd vdd", "xxp3pc": "xp3 pcas xp3pm vdd",
+    "xxp3p": "xp3pm d1 vdd vdd", "xxp3pc": "xp3 pcasl xp3pm vdd",
     "xxp3n": "xp3nm nd2 vss vss", "xxp3nc": "xp3 vbnc xp3nm vss",
-    "xxn1p": "xn1pm d2 vdd vdd", "xxn1pc": "xn1 pcas xn1pm vdd",
+    "xxn1p": "xn1pm d2 vdd vdd", "xxn1pc": "xn1 pcasl xn1pm vdd",
     "xxn1n": "xn1nm nd1 vss vss", "xxn1nc": "xn1 vbnc xn1nm vss",
-    "xxn2p": "xn2pm d2 vdd vdd", "xxn2pc": "xn2 pcas xn2pm vdd",
+    "xxn2p": "xn2pm d2 vdd vdd", "xxn2pc": "xn2 pcasl xn2pm vdd",
     "xxn2n": "xn2nm nd1 vss vss", "xxn2nc": "xn2 xn2gate xn2nm vss",
 }
 
-CFTA_PORTS = "vdd vss enb tailgate fref line tailbias vbnc pcas f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 zc1gate zc2gate xn2gate".split()
+CFTA_PORTS = "vdd vss enb tailgate fref line tailbias vbnc pcas pcasl f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 zc1gate zc2gate xn2gate".split()
 
 # The rows of the CFTA from the bottom up. A device named n times is drawn as n units that share its fingers.
 # "tie" is a substrate or well tie on the row's bulk net, "tie:NET" one on another well's net, "dummy" a
@@ -83,8 +83,8 @@ ROWS = [
     ("pair", "nmos", f"tie dummy {PAIR} dummy tie xenn xparkcg xparkf xparkz xparkline tie", 0.0),
     ("wells", "pmos", "well tie:fref xrep well tie:f xcg", 1.6),
     ("mirror", "pmos", "tie dummy " + " ".join(MIRROR) + " tie " + " ".join(MIRROR[::-1]) + " dummy tie", 1.6),
-    ("mirror_upper", "pmos", "tie dummy " + " ".join(name + "c" for name in MIRROR + MIRROR[::-1])
-     + " dummy tie", 0.0),
+    ("mirror_upper", "pmos", "tie dummy " + " ".join(name + "c" for name in MIRROR) + " tie "
+     + " ".join(name + "c" for name in MIRROR[::-1]) + " dummy tie", 0.0),
     ("cascodes_p", "pmos", "tie dummy xinsrcc xzpc xrepsrcc tie xzc1pc xzc2pc dummy tie xenp xparkpbias xparkd1 "
      "xparkd2 tie", 0.0),
     ("sources", "pmos", "tie dummy xzc2p xzc1p tie xzp xpdiode xinsrc dummy tie", 0.0),
@@ -98,13 +98,13 @@ ROWS = [
 EDGE = {"vss": 0.3, "vdd": 1.2}
 TRUNKS = ("d1 d2 nd1 nd2 dn tail cg f z zc1 zc2 xp1 xp2 xp3 xn1 xn2 fref load1m load2m feed1m "
           "feed2m xp1pm xp2pm xp3pm xn1pm xn2pm xp1nm xp2nm xp3nm xn1nm xn2nm znm zc1nm zc2nm zpm zc1pm zc2pm "
-          "inm repm tailm pbias pbiasm en enb tailgate zc1gate zc2gate xn2gate line tailbias vbnc pcas").split()
+          "inm repm tailm pbias pbiasm en enb tailgate zc1gate zc2gate xn2gate line tailbias vbnc pcas pcasl").split()
 
 # CFTA port to core net, for cfta1 to cfta3 as in cells/core.spice
 INSTANCES = [
-    ("cfta1", "vdd vss enb vbnc fref cfta1line tailline vbnc pcas f1 n1 vdd vdd iin ibr iap ilp vdd vss vss vss"),
-    ("cfta2", "vdd vss enb vbnc fref cfta2line tailline vbnc pcas f2 n2 ihp vdd f1 ibp iap iin ibpn vbnc vss vbnc"),
-    ("cfta3", "vdd vss enb vss fref cfta3line vss vbnc pcas iin f2 ibr iap vss vss vss vss vss vbnc vbnc vbnc"),
+    ("cfta1", "vdd vss enb vbnc fref cfta1line tailline vbnc pcas pcasl f1 n1 vdd vdd iin ibr iap ilp vdd vss vss vss"),
+    ("cfta2", "vdd vss enb vbnc fref cfta2line tailline vbnc pcas pcasl f2 n2 ihp vdd f1 ibp iap iin ibpn vbnc vss vbnc"),
+    ("cfta3", "vdd vss enb vss fref cfta3line vss vbnc pcas pcasl iin f2 ibr iap vss vss vss vss vss vbnc vbnc vbnc"),
 ]
 class Block:
     """A drawn cell of rows: its devices' terminals, its ports and the order its trunks claim slots in."""
@@ -128,11 +128,11 @@ TAIL_DIODE = Block(
     ["tailline", "enb"],
 )
 
-CORE_PORTS = "vdd vss enb fref cfta1line cfta2line cfta3line tailline vbnc pcas iin ilp ibp ibpn ihp ibr iap".split()
+CORE_PORTS = "vdd vss enb fref cfta1line cfta2line cfta3line tailline vbnc pcas pcasl iin ilp ibp ibpn ihp ibr iap".split()
 
 # Core bus in Metal4, from the top down. The quiet lines part the signal lines, n1 and n2 are kept apart,
 # and the array's nets lie next to it with a second vss line for its dummies.
-BUS = "vss ilp enb ibp cfta1line cfta2line cfta3line tailline ibpn vbnc ihp pcas ibr iap vdd iin f1 f2 fref n2 c2b n1 c1b vss".split()
+BUS = "vss ilp enb ibp cfta1line cfta2line cfta3line tailline ibpn vbnc ihp pcas pcasl ibr iap vdd iin f1 f2 fref n2 c2b n1 c1b vss".split()
 BUS_SPACE = 0.8
 
 # Common-centroid MIM array from the bottom row up: a is C1 (n1 over c1b), b is C2 (n2 over c2b),
