@@ -82,8 +82,8 @@ xncsink ncsm vbn vss vss sg13_lv_nmos w=2u l=1u                ; one nu unit
 xncsinkc ncp vbnc ncsm vss sg13_lv_nmos w=4u l=0.3u ng=2       ; one nc unit, so that the copy sits at the line's vds
 xncstart ncp vbn ncsm vss sg13_lv_nmos w=2u l=1u               ; start-up, conducts while vbnc is still low and sits near vgs 0 after
 xncsw ncs enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 7 uA
-xncdiode ncp ncp ncs vddb sg13_lv_pmos w=8u l=1u ng=2          ; turns the unit round
-xncsrc vbnc ncp ncs vddb sg13_lv_pmos w=8u l=1u ng=2           ; uncascoded, since vbnc sits within 0.2 V of vddb at the slow corner
+xncdiode ncp ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8          ; turns the unit round
+xncsrc vbnc ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8           ; uncascoded, since vbnc sits within 0.2 V of vddb at the slow corner
 xnctop vbnc vbnc ncmid vss sg13_lv_nmos w=4u l=0.3u ng=2       ; one nc unit, at the density of the copies' cascodes
 xncbot ncmid ncmid vss vss sg13_lv_nmos w=2u l=1u              ; one nu unit, so that every nmos copy sits at its diode's vds
 xwire_vbnc vbnc vss cparasitic c=60f

@@ -17,7 +17,7 @@ The plan was reviewed twice by reading and hand calculation, before any circuit 
      - thd bench, row lp_thd at every corner.
    * - Both ranges could not be centred, because gm/Id rises as the current falls fourfold.
      - serious
-     - Poles centred near 7.6 and 2.0 MHz. The narrow line current is 1.7 units against 7.7 wide (4.5 times), which offsets the pairs' lower effective gm/Id when wide. The pairs are cascoded from a diode above the tail, so their drains no longer follow the supply.
+     - Poles centred near 7.6 and 2.0 MHz. The tail line runs 4.67 times narrow in the wide range, which offsets the pairs' lower gm/Id when wide. The pairs are not cascoded, so their drains follow the supply, see "Pole over supply and temperature".
      - ac bench, rows lp_pole_wide, lp_pole_narrow and pole_ratio.
    * - f0 read at the LP -90 degree point is not the pole.
      - serious
@@ -25,7 +25,7 @@ The plan was reviewed twice by reading and hand calculation, before any circuit 
      - measure tests (a biquad with added delay reads back within 1%), ac rows.
    * - Excess phase of the mirror chain lifts Q to 1.26 to 1.5.
      - serious
-     - Signal mirrors at L = 0.2 um with wide-swing cascode inputs, and Q centred by C2/C1 = 0.84 with C1 C2 held. Larger mirrors for the mismatch rows raise Q again, see the attempts on LP gain under mismatch.
+     - Q centred by C2/C1 = 5/8 with C1 C2 held, and the remaining lag taken as it is, see the node table of "Signal path and CFTA structure". Larger mirrors for the mismatch rows raise Q again, see the attempts on LP gain under mismatch.
      - ac rows bp_q_wide and bp_q_narrow.
    * - The bias start-up rows could not settle on the whole supply current.
      - serious
@@ -49,7 +49,7 @@ The plan was reviewed twice by reading and hand calculation, before any circuit 
      - every bench at the slow corner.
    * - A DC input drove f3 into a junction clamp at enable.
      - minor
-     - The follower's common-gate line is parked at vss and its input diode stays a conducting path while disabled, so the input flows to vss near 0.35 V.
+     - The follower's common-gate line is parked at vss and its input diode stays a conducting path while disabled, so the input flows to vss through xparkf.
      - wakeup bench, which prints the extremes of v(iin).
    * - The input current while disabled went unseen.
      - minor

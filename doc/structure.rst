@@ -68,48 +68,54 @@ CFTA cell
 
 The follower is a PMOS common-gate device xcg whose source is f. Its gate line cg comes from a quarter-current replica that sits at fref, so f sits near fref. A PMOS source xinsrc, with a low-voltage cascode on pcas, supplies Ib into f. The NMOS diode xdn takes Ib + If, and each z output is an NMOS copy of xdn, cascoded on vbnc, minus a PMOS Ib source cascoded on pcas. Each output thus passes one mirror stage. An error of the local Ib line cancels at every z output, since xinsrc and the z sources are copies of the same diode.
 
-The pair's drains feed PMOS self-cascode diodes. The lower device runs in its linear region and the upper device, with twice its aspect ratio, holds its drain-source voltage near 70 mV wide and 38 mV narrow. Each x output adds a copy of one load diode to an NMOS copy of the other side's sinking diode. The sinking diodes xnd1 and xnd2 are fed by copies of the loads whose drains are held at fref by PMOS devices on the cg line, so that every PMOS copy sits at the drain voltage of the outputs. All NMOS diodes are plain and all NMOS copies are cascoded on vbnc, so each main device sits at its diode's Vds. The tail is the exception. Its cascode on vbnc runs in its linear region at the slow corner, where the pair's source leaves it too little room, and the tail device then sits below its diode's Vds.
+The pair's drains feed PMOS low-voltage cascode diodes. The lower device xload1 takes its gate from the pair's drain d1, and the upper device xload1c sits on the line pcasl with its drain on d1. Each x output adds a copy of one load, lower and upper device alike, to an NMOS copy of the other side's sinking diode, and the sinking diodes xnd1 and xnd2 are fed by two more such copies (xfeed1, xfeed2). pcasl holds the drain of every lower device at one level whatever its output's voltage, so a copy's ratio to its load no longer follows the supply. The upper device of each load diode is the exception. Its Vds is the lower device's Vsg less the level that pcasl sets, so at the fast corner it enters its linear region. There it only adds a small resistance in series with the diode, and its lower device still sits within 20 mV of its copies' drain level (0.233 V against 0.248 to 0.252 V at fast, narrow).
+
+All NMOS diodes are plain and all NMOS copies are cascoded on vbnc, so each main device sits at its diode's Vds. The tail is the exception. Its cascode on vbnc runs in its linear region, where the pair's source leaves it too little room, and the tail device then sits below its diode's Vds.
+
+The bias reaches each CFTA as currents. The distributor's line for a CFTA flows into the local diode xlinediode, which the Ib sink xpsink and the replica sink xrepsink copy, so a drop on this CFTA's vss moves the diode and its copies together. The tails of CFTA1 and CFTA2 copy one diode xtaildiode, which the core places between the two CFTAs. An error of that diode moves gm1 and gm2 together, so it cancels in Q.
 
 .. list-table::
    :header-rows: 1
 
-   * - Current at typical (uA), schematic operating point of the node-pole runs below
+   * - Current at typical (uA), schematic operating point
      - Wide
      - Narrow
-   * - NMOS unit, from the vbn line
-     - 6.2
-     - 1.25
+   * - line into xlinediode
+     - 6.18
+     - 1.24
    * - Ib, four units
-     - 24.1
-     - 4.9
-   * - It, six units
-     - 35.6
-     - 7.4
+     - 23.9
+     - 4.94
+   * - It, a copy of the shared tail diode
+     - 33.5
+     - 7.51
    * - each x output, each load and feed
-     - 17.8
-     - 3.7
+     - 16.9
+     - 3.77
 
-The wide range runs five times the narrow current. The pairs' gm/Id is 27 wide and 30 narrow, so gm grows 4.5 times, and the slower nodes of the narrow range take the pole ratio to about 4.1.
+The tail line runs 4.67 times its narrow current in the wide range, and the tail reaches 4.46 times once its cascode's linear region is counted. The pairs' gm/Id is 27.5 wide and 30.4 narrow, so gm grows about 4 times, and the slower nodes of the narrow range take the pole ratio to about 4.1. These currents come from an operating point of the deck that ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --schematic`` wrote on the revision that adds this paragraph, run on its own.
 
 Bias levels
 -----------
 
-vbn is the unit diode's gate. vbnc is a cascode Vgs above a replica of the unit diode, so every NMOS copy sits at its diode's Vds in both ranges. A start-up device conducts while vbnc is low and sits near Vgs = 0 afterwards. pcas is a PMOS cascode Vsg below a resistor drop that shrinks from 0.22 V wide to 0.13 V narrow. The pairs' loads and every PMOS signal copy are self-cascodes with no bias of their own. The one-CFTA bench holds every signal device at least 50 mV over its saturation voltage with no input, and in saturation at full scale, ±10 uA wide and ±2.5 uA narrow, at every corner. The tail cascode and the composite mirrors' lower devices are left out, since they run in their linear region by design.
+vbnc is a cascode Vgs above a replica of the distributor's own unit diode, so every NMOS copy sits at its diode's Vds in both ranges. A start-up device conducts while vbnc is low and sits near Vgs = 0 afterwards. pcas is a PMOS cascode Vsg below a resistor drop of about 0.14 V wide and 0.10 V narrow, and it biases the cascodes of the Ib sources. pcasl is a replica of the load cascodes, at their density when wide, below a drop of 0.2 V wide and 0.14 V narrow, and it biases the cascodes of the pair loads and every PMOS copy of them. Both drops carry a fixed current and a part that follows the range, so the lower devices keep their margin in the narrow range without starving the upper devices at ss, 85 C, 1.08 V.
+
+The one-CFTA bench holds every listed signal device at least 50 mV over its saturation voltage with no input, and in saturation at full scale, ±10 uA wide and ±2.5 uA narrow, at every corner. The tail cascode and the upper devices of the two load diodes are left out for the reasons above.
 
 Disabled state
 --------------
 
-en low opens every branch of the distributor. Inside each CFTA local inverters drive PMOS devices that park pbias, d1 and d2 at vdd, so every PMOS source and copy is off, and NMOS devices park cg, z and f at vss. vbnc is parked low and pcas high, so every output cascode is off and the six outputs take at most 1 uA together when a next stage holds them at 0.6 V. An input current still present flows through xparkf to vss. The start-up device of the vbnc replica sits in a branch that the distributor opens, and its gate vbn is parked low. The distributor, the buffer and the parked CFTAs draw 0.63 uA together at the fast corner, the supply bench's idd_off, in the signoff run recorded in the README.
+en low opens every branch of the distributor. Inside each CFTA local inverters drive PMOS devices that park pbias, d1 and d2 at vdd, so every PMOS source and copy is off, and NMOS devices park the line diode, cg, z and f at vss. The core parks the shared tail diode at vss. vbnc is parked low and pcas and pcasl high, so every output cascode is off and the six outputs take at most 1 uA together when a next stage holds them at 0.6 V. An input current still present flows through xparkf to vss. The start-up device of the vbnc replica sits in a branch that the distributor opens, and its gate vbn is parked low. The distributor, the buffer and the parked CFTAs draw 0.63 uA together at the fast corner, the supply bench's idd_off, in the signoff run recorded in the README.
 
 fref and the capacitors
 -----------------------
 
-C1 is sixteen and C2 ten unit MIMs of 20.42 um by 20.42 um. Their bottom plates return to fref through 100 Ohm poly leads, which add zeros near 155 MHz with C1 and 260 MHz with C2 against the loops' excess phase. C2/C1 of 5/8 gives an ideal Q of 0.79, and the excess phase left after the lead, with the drawn core's wiring, lifts it to about 1. The capacitor currents return through fref, so the buffer carries a 23 pF NMOS gate from fref to vss that holds fref above the loop's bandwidth. The LP stop band then stays under -35 dB from ten times the pole to 300 MHz with 0 and 10 pF outside.
+C1 is sixteen and C2 ten unit MIMs of 20.95 um by 20.95 um. Their bottom plates return to fref through 100 Ohm poly leads, which add zeros near 155 MHz with C1 and 260 MHz with C2 against the loops' excess phase. C2/C1 of 5/8 gives an ideal Q of 0.79, and the excess phase left after the lead, with the drawn core's wiring, lifts it to about 1. The capacitor currents return through fref, so the buffer carries a 23 pF NMOS gate from fref to vss that holds fref above the loop's bandwidth. The LP stop band then stays under -35 dB from ten times the pole to 300 MHz with 0 and 10 pF outside.
 
 Node poles
 ----------
 
-Every internal node of the loops keeps its pole at least fifteen times above the filter pole, and Q is centred with the remaining excess phase by C2/C1. The poles below come from plain ngspice runs of the deck that ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --schematic`` wrote on commit ab68bee, at typical with the filter enabled. These scratch runs are not kept. An ac current was injected at each node of CFTA1 in turn, with 1 F from n1 and from n2 to ground. That opens the filter's loops without moving the operating point, since a node inside a closed loop reads the loop's response instead of its own pole. For dn, f and iin the pole is gm over the node's capacitance from the operating point, and the injection with open loops gave 176 MHz and 79 MHz at dn and a current transfer from iin into the follower that falls off at 179 MHz and 53 MHz. Rf at iin is 2.18 kOhm wide and 7.68 kOhm narrow, and iin carries 98 fF wide and 86 fF narrow of its own beside the bench's 0.3 pF source.
+Every internal node of the loops keeps its pole at least fifteen times above the filter pole, and Q is centred with the remaining excess phase by C2/C1. The poles below come from a plain ngspice run of the deck that ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --schematic`` wrote on the revision that adds this table, at typical with the filter enabled. This scratch run is not kept. An ac current was injected at each node of CFTA1 in turn, with 1 F from n1 and from n2 to ground, and the pole is where the node's impedance falls 3 dB. That opens the filter's loops without moving the operating point, since a node inside a closed loop reads the loop's response instead of its own pole. The f and iin nodes were not measured again after the Ib sources were widened. Before that, on commit ab68bee, the current transfer from iin into the follower fell off at 179 MHz wide and 53 MHz narrow, and Rf at iin was 2.18 kOhm wide and 7.68 kOhm narrow.
 
 .. list-table::
    :header-rows: 1
@@ -118,34 +124,28 @@ Every internal node of the loops keeps its pole at least fifteen times above the
      - Wide (MHz)
      - Narrow (MHz)
    * - d1, pair load
-     - 123
-     - 48.2
+     - 112
+     - 48.8
    * - d2, pair load
-     - 143
-     - 55.9
+     - 135
+     - 58.7
    * - nd1, sinking diode fed through the load copy
-     - 243
-     - 111
+     - 247
+     - 112
    * - nd2, sinking diode
-     - 208
-     - 93.8
-   * - tail
-     - 742
-     - 383
-   * - cg line, pole of the same phase at the filter pole
-     - 151
-     - 82
+     - 205
+     - 97.7
    * - dn, follower diode with three copies
-     - 173
-     - 77.4
-   * - f, follower input
-     - 853
-     - 278
-   * - iin, with the bench's source
-     - 183
-     - 53.6
-   * - self-cascode middles, feed outputs, Ib source nodes and output mirror nodes
-     - above 900
-     - above 380
+     - 178
+     - 81.2
+   * - cg line
+     - 430
+     - 141
+   * - tail
+     - 821
+     - 430
+   * - lower drain of an x output copy (xp1pm)
+     - 1980
+     - 651
 
-The lowest node is the pair load d1, 15.7 times the wide pole of 7.83 MHz and 25 times the narrow pole of 1.92 MHz of the same run. Around the main loop a signal passes all three followers and two x outputs. Each x output takes half its current through d1 and half through d2 and nd2, so its lag is half the sum of those paths. With CFTA1's poles for every CFTA and iin in place of CFTA3's f node, f0/fp sums to about 0.51 rad wide and 0.29 rad narrow, over the architecture's budget of 0.15 rad. The two lead zeros take back about 0.08 rad wide and 0.02 rad narrow. Q is therefore centred with this lag, by C2/C1 of 5/8, and not by keeping every node 40 times above the pole. The ac rows hold Q at every corner, with 0.5 pF at iin and under mismatch. On the extracted core the typical pole reads 7.70 MHz wide and 1.88 MHz narrow, a ratio of 4.09, with Q of 1.01 and 0.95, in the signoff run recorded in the README.
+The lowest node is the pair load d1, 14.6 times the wide pole of 7.67 MHz and 26 times the narrow pole of 1.88 MHz of the extracted core at typical in the signoff run that the README records. Q is therefore centred with this lag, by C2/C1 of 5/8, and not by keeping every node 40 times above the pole. The ac rows hold Q at every corner, with 0.5 pF at iin and under mismatch.

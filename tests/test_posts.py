@@ -154,6 +154,14 @@ def test_wakeup_catches_an_inverted_output(tmp_path):
     assert code != 0 and "falls" in message
 
 
+def test_wakeup_catches_a_level_off_the_dc_gain(tmp_path):
+    write_step(tmp_path / "wakeup_wide.txt", "lp", 10e-6, 60e-9, 3e-6, {})
+    write_step(tmp_path / "wakeup_narrow.txt", "lp", 1.25e-6, 240e-9, 8e-6, {})
+    code, _, message = run_post("wakeup.py", tmp_path)
+    assert code != 0
+    assert "narrow LP output settles at 1.25 uA" in message
+
+
 def test_startup_on_the_bias_current(tmp_path):
     write_step(tmp_path / "startup_wide.txt", "bias_supply", 60e-6, 40e-9, 2e-6)
     write_step(tmp_path / "startup_narrow.txt", "bias_supply", 30e-6, 120e-9, 4e-6)
