@@ -63,7 +63,7 @@ hxsense2 xsense2 0 vxp12 1
 * one capacitor unit and one lead of the core, on their own
 icunit 0 cunit dc 0 ac 0
 rcunit cunit 0 1g
-xcunit cunit 0 cap_cmim w=20.42u l=20.42u
+xcunit cunit 0 cap_cmim w=20.95u l=20.95u
 vlead leadtop 0 dc 0.1
 xlead leadtop 0 0 rppd w=4u l=1.54u
 

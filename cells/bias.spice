@@ -104,16 +104,18 @@ xwire_pcasd pcasd vss cparasitic c=30f
 xpcsw pcs enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 16 uA
 xpcdrop pcs pchigh vss rppd w=0.5u l=17u                       ; 8.8 kOhm, 0.14 V wide and 0.10 V narrow, so that the ib sources and their cascodes each keep 50 mV from the slow corner to ss, 85 C and 1.08 V
 xpctop pcas pcas pchigh vddb sg13_lv_pmos w=40u l=0.3u ng=10   ; ten pc units, near the ib cascodes' density when wide
-xpcfixed pcas fix vss vss sg13_lv_nmos w=4u l=1u ng=2          ; two units of the fixed line, so that the drop shrinks less in the narrow range
-xpcscaled pcas vbn vss vss sg13_lv_nmos w=2u l=1u              ; one nu unit, the part that follows the range
+xpcfixed pcas fix pcfoot vss sg13_lv_nmos w=4u l=1u ng=2          ; two units of the fixed line, so that the drop shrinks less in the narrow range
+xpcscaled pcas vbn pcfoot vss sg13_lv_nmos w=2u l=1u           ; one nu unit, the part that follows the range
+xpcfoot pcfoot en vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; opens the sinks while pcas is parked high, against their leakage at 1.32 V; under 1 mV at 16 uA
 xwire_pcas pcas vss cparasitic c=60f
 
 * pmos cascode line of the pair loads and their copies, a fixed drop above a replica of their cascode
 xplsw pls enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 5 uA
 xpldrop pls plhigh vss rppd w=0.5u l=23u                       ; 12 kOhm, 0.2 V wide and 0.14 V narrow
 xpltop pcasl pcasl plhigh vddb sg13_lv_pmos w=20u l=0.2u ng=4  ; at the density of the load cascodes when wide
-xplsink pcasl fix vss vss sg13_lv_nmos w=4u l=1u ng=2         ; two units of the fixed line
-xplscaled pcasl vbn vss vss sg13_lv_nmos w=2u l=1u            ; one nu unit, the part that follows the range
+xplsink pcasl fix plfoot vss sg13_lv_nmos w=4u l=1u ng=2         ; two units of the fixed line
+xplscaled pcasl vbn plfoot vss sg13_lv_nmos w=2u l=1u         ; one nu unit, the part that follows the range
+xplfoot plfoot en vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; opens the sinks while pcasl is parked high, against their leakage at 1.32 V
 xwire_pcasl pcasl vss cparasitic c=60f
 
 * fref_buffer bias, 5 uA in both ranges

@@ -92,6 +92,7 @@ def main():
     simulate(write_deck("ac.sp", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), folder)
 
     table = {"corner": env["SIGNOFF_CORNER"]}
+    blocks.passives_match(ROOT / "cells/core.spice", ROOT / "benches/model_blocks.sp")
     units = blocks.capacitor_units(ROOT / "cells/core.spice")
     table |= blocks.characterise(folder, block_log, total, pairs, SOURCE, units)
     parameters.save(folder / "parameters.json", table)

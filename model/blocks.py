@@ -108,6 +108,20 @@ def capacitor_units(core_spice):
     return units
 
 
+def passives_match(core_spice, block_deck):
+    """Fail unless the block deck's capacitor unit and lead have the core's sizes, which its runs stand for."""
+    core, deck = Path(core_spice).read_text(), Path(block_deck).read_text()
+    for core_name, deck_name, model in (("xc1a", "xcunit", "cap_cmim"), ("xlead1", "xlead", "rppd")):
+        sizes = []
+        for text, name in ((core, core_name), (deck, deck_name)):
+            match = re.search(rf"^{name} .*\b{model} (w=\S+ l=\S+)", text, re.MULTILINE)
+            if not match:
+                raise ParameterError(f"no {model} {name} in {'the core' if text is core else 'the block deck'}")
+            sizes.append(match.group(1))
+        if sizes[0] != sizes[1]:
+            raise ParameterError(f"the block deck's {deck_name} is {sizes[1]}, the core's {core_name} {sizes[0]}")
+
+
 def net_wiring(total_wiring, net):
     if net not in total_wiring:
         raise ParameterError(f"the extraction gives net {net} no wiring")

@@ -1,13 +1,14 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from helpers import CASES
 from measure import response
-from model import biquad, extraction, parameters
+from model import biquad, blocks, extraction, parameters
 from model.parameters import ParameterError
 
 GM = 480e-6
@@ -149,3 +150,12 @@ def test_schematic_netlist_is_not_an_extraction(tmp_path):
     netlist.write_text(".subckt core vdd vss n1\nxm1 n1 vdd vss vss sg13_lv_nmos w=1u l=1u\n.ends core\n")
     with pytest.raises(ParameterError, match="not an extraction"):
         extraction.wiring(netlist)
+
+
+def test_block_deck_must_hold_the_core_capacitor_unit(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    deck = tmp_path / "model_blocks.sp"
+    deck.write_text((root / "benches/model_blocks.sp").read_text().replace("xcunit cunit 0 cap_cmim w=", "xcunit cunit 0 cap_cmim w=1"))
+    blocks.passives_match(root / "cells/core.spice", root / "benches/model_blocks.sp")
+    with pytest.raises(ParameterError, match="xcunit"):
+        blocks.passives_match(root / "cells/core.spice", deck)
