@@ -1,38 +1,10 @@
-* supplies
-vsupply vdd 0 dc {vdd}
-vvdd vdd vdd_dut dc 0
-vvddb vdd vddb_dut dc 0
-
-* controls
-ven en_source 0 dc {vdd}
-ren en_source en 1k
-vwide wide_source 0 dc {vdd}
-rwide wide_source wide 1k
-
-.include reference_sink.inc
-
-* signal source
-.param signal = 1u
-.param source_cap = 0.3p
-.csparam signal = signal
-isignal fref_copy iin dc 0 ac {signal}
-gsource iin fref_copy iin fref_copy 1u
-csource iin fref_copy {source_cap}
-efref fref_copy 0 fref 0 1
-
-* external load on fref, the next stage's reference and its wiring
-.param fref_load = 0
-cexternal fref 0 {fref_load}
-
-.include next_stage.inc
-
-xdut vdd_dut vddb_dut 0 en wide iref iin fref ilp ibp ibpn ihp ibr iap biquad
+.include ac_circuit.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vlp) i(vbp) i(vbpn) i(vhp) i(vbr) i(vap)
+save i(vlp) i(vbp) i(vbpn) i(vhp) i(vbr) i(vap) v(iref)
 
 foreach wide 1 0
   set range = wide
@@ -50,10 +22,41 @@ foreach wide 1 0
   let offset = abs(i(vlp)) * 1e6
   echo "lp_offset_{$range}_ua = $&offset"
 
-  ac dec 200 10k 1g
+  * iref pin above the 0.2 V that a cascoded nmos sink needs
+  let headroom = (v(iref) - 0.2) * 1e3
+  echo "iref_headroom_{$range}_mv = $&headroom"
+  if $wide = 1
+    set least = $&headroom
+  else
+    if headroom < $least
+      set least = $&headroom
+    end
+  end
+
+  * Every part starts on the grid of one sweep at 200 points a decade from 10 kHz, so the
+  * figures come from the frequencies of a whole sweep. The parts hold a pole from 4 to
+  * 14 MHz wide and from 1 to 4.4 MHz narrow, and measure/ac.py fails outside them.
+  if $wide = 1
+    set gain = ( 398.1072k 1.4126meg )
+    set peak = ( 1.995262meg 31.6228meg )
+    set stop = ( 39.81072meg 316.228meg )
+  else
+    set gain = ( 100k 495.46k )
+    set peak = ( 501.1872k 7.94329meg )
+    set stop = ( 10meg 316.228meg )
+  end
+  ac dec 200 $gain[1] $gain[2]
   let lp = i(vlp)/signal
   let bp = i(vbp)/signal
-  let hp = i(vhp)/signal
-  wrdata ac_{$range}.txt lp bp hp
+  wrdata ac_{$range}_gain.txt lp bp
+  ac dec 200 $peak[1] $peak[2]
+  let lp = i(vlp)/signal
+  let bp = i(vbp)/signal
+  wrdata ac_{$range}_peak.txt lp bp
+  ac dec 200 $stop[1] $stop[2]
+  let lp = i(vlp)/signal
+  let bp = i(vbp)/signal
+  wrdata ac_{$range}_stop.txt lp bp
 end
+echo "iref_headroom_mv = $least"
 .endc

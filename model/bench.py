@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from measure import ac, response, wrdata
+from measure import ac, response, sweeps, wrdata
 from measure.figures import MeasureError, report
 from model import blocks, extraction, parameters
 from model.parameters import ParameterError
@@ -55,7 +55,7 @@ def simulate(deck, folder):
 
 def circuit_figures(folder, name):
     try:
-        centre, quality, gain_db, _, _ = ac.range_figures(folder / f"ac_{name}.txt")
+        centre, quality, gain_db, _, _ = ac.range_figures(sweeps.join([folder / f"ac_{name}.txt"], ["lp", "bp"]))
     except MeasureError as error:
         raise ParameterError(str(error)) from None
     return {"f0": centre, "q": quality, "lp_gain_db": gain_db}
@@ -89,7 +89,7 @@ def main():
     (folder / "wiring.inc").write_text(extraction.cfta_wiring(total, nodes))
 
     block_log = simulate(write_deck("model_blocks.sp", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), folder)
-    simulate(write_deck("ac.sp", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), folder)
+    simulate(write_deck("ac_response.sp", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), folder)
 
     table = {"corner": env["SIGNOFF_CORNER"]}
     units = blocks.capacitor_units(ROOT / "cells/core.spice")

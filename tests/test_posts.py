@@ -19,10 +19,22 @@ def enable(time, fall=None):
     return 1.2 * rise
 
 
+# the parts that benches/ac.inc sweeps, as spans of the grid at 200 points a decade from 10 kHz
+AC_PARTS = {
+    "wide": {"gain": (320, 430), "peak": (460, 700), "stop": (720, 900)},
+    "narrow": {"gain": (200, 339), "peak": (340, 580), "stop": (600, 900)},
+}
+
+
+def write_ac_range(folder, name, frequency, lp, bp):
+    for part, (first, last) in AC_PARTS[name].items():
+        span = slice(first, last + 1)
+        write_wrdata(folder / f"ac_{name}_{part}.txt", "frequency", frequency[span], {"lp": lp[span], "bp": bp[span]})
+
+
 def write_ac(folder, wide_pole, narrow_pole):
     for name, pole in (("wide", wide_pole), ("narrow", narrow_pole)):
-        frequency, lp, bp = biquad(pole, 1.0)
-        write_wrdata(folder / f"ac_{name}.txt", "frequency", frequency, {"lp": lp, "bp": bp})
+        write_ac_range(folder, name, *biquad(pole, 1.0))
 
 
 def test_ac_reads_both_ranges(tmp_path):
@@ -51,7 +63,7 @@ def test_ac_stopband_starts_at_ten_times_the_band_pass_peak(tmp_path):
     write_ac(tmp_path, 7.6e6, 2.0e6)
     frequency, _, bp = biquad(2.0e6, 1.0)
     _, lp, _ = biquad(4.0e6, 1.0)
-    write_wrdata(tmp_path / "ac_narrow.txt", "frequency", frequency, {"lp": lp, "bp": bp})
+    write_ac_range(tmp_path, "narrow", frequency, lp, bp)
     code, found, message = run_post("ac.py", tmp_path)
     assert code == 0, message
     assert found["lp_stopband_narrow_db"] == pytest.approx(-27.79, abs=0.02)
@@ -59,23 +71,24 @@ def test_ac_stopband_starts_at_ten_times_the_band_pass_peak(tmp_path):
 
 def test_ac_fails_on_a_sweep_short_of_the_stopband(tmp_path):
     write_ac(tmp_path, 7.6e6, 2.0e6)
-    frequency, lp, bp = biquad(7.6e6, 1.0, stop=2e8)
-    write_wrdata(tmp_path / "ac_wide.txt", "frequency", frequency, {"lp": lp, "bp": bp})
+    frequency, lp, bp = biquad(7.6e6, 1.0)
+    short = slice(720, 861)
+    write_wrdata(tmp_path / "ac_wide_stop.txt", "frequency", frequency[short], {"lp": lp[short], "bp": bp[short]})
     code, found, message = run_post("ac.py", tmp_path)
-    assert code != 0 and "outside the sweep" in message
+    assert code != 0 and "no sweep reaches" in message
     assert "lp_stopband_wide_db" not in found
 
 
 def test_ac_fails_without_the_narrow_run(tmp_path):
     write_ac(tmp_path, 7.6e6, 2.0e6)
-    (tmp_path / "ac_narrow.txt").unlink()
+    (tmp_path / "ac_narrow_peak.txt").unlink()
     code, found, message = run_post("ac.py", tmp_path)
-    assert code != 0 and "ac_narrow.txt is missing" in message
+    assert code != 0 and "ac_narrow_peak.txt is missing" in message
 
 
 def test_ac_fails_on_garbled_data(tmp_path):
     write_ac(tmp_path, 7.6e6, 2.0e6)
-    (tmp_path / "ac_wide.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    (tmp_path / "ac_wide_stop.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
     code, _, message = run_post("ac.py", tmp_path)
     assert code != 0 and "not all numbers" in message
 
