@@ -1,6 +1,7 @@
 CONFIG := signoff/cuatro_biquad.toml
 CORE_CONFIG := signoff/core.toml
-CROSSINGS := crossings/crossings.toml
+CROSSINGS := signoff/crossings.toml
+MISMATCH := records/mismatch.toml
 RECORDS := records/records.toml
 RUNS := build/records
 JOBS ?= $(shell nproc)
@@ -17,7 +18,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 CORE_GDS := build/gds/core.gds
 
-.PHONY: all test unit signoff pending crossings records clean layout lvs drc rules
+.PHONY: all test unit signoff pending records mismatch clean layout lvs drc rules
 
 all: $(VENV)/installed layout
 	signoff sim $(CONFIG) ac burst --corner tt
@@ -32,12 +33,10 @@ $(VENV)/installed: requirements.txt
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# both configurations simulate the extracted core, so the layout is drawn first
+# every configuration simulates the extracted core, so the layout is drawn first
 signoff: $(VENV)/installed layout
 	signoff run $(CORE_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
-
-crossings: $(VENV)/installed
 	signoff run $(CROSSINGS) -j $(JOBS)
 
 # the model's records and the datasheet's plots take about an hour on three cores, so CI does not make them
@@ -53,6 +52,10 @@ records: $(VENV)/installed layout
 		--noise $(RUNS)/noise/spec/noise/tt/post.log --revision $$(git rev-parse --short HEAD) --out doc/records.rst
 	$(PYTHON) model/plots.py --model $(RUNS)/model/spec/model --wakeup $(RUNS)/wakeup/spec/wakeup/tt \
 		--thd $(RUNS)/thd/spec/thd/tt --spread $(RUNS)/ac/spec/ac --out doc
+
+# the pole and Q rows under mismatch at slow and fast, which CI does not run
+mismatch: $(VENV)/installed layout
+	signoff sim $(MISMATCH) ac --corner slow,fast -j $(JOBS) --out $(RUNS)/mismatch
 
 pending:
 	@echo "signoff/pending:"

@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-The locked corners pair slow transistors with low supply and cold, and fast transistors with high supply and heat. The filter does not follow that pairing everywhere. The PTAT reference raises every bias current by 31% from 0 to 85 C, so a CFTA has the least headroom when it is hot at low supply, not when it is cold. Each X output of a CFTA subtracts an NMOS copy from a PMOS one, so a process that skews the two device types moves the outputs' balance. The pole is set by weak-inversion gm over C1 and C2, and gm follows the reference rather than the process, so the MIM corner moves the pole on its own. The crossings below test these cases. Each block's shortest bench is run once at each crossing, outside CI.
+The locked corners pair slow transistors with low supply and cold, and fast transistors with high supply and heat. The filter does not follow that pairing everywhere. The PTAT reference raises every bias current by 31% from 0 to 85 C, so a CFTA has the least headroom when it is hot at low supply, not when it is cold. Each X output of a CFTA subtracts an NMOS copy from a PMOS one, so a process that skews the two device types moves the outputs' balance. The pole is set by weak-inversion gm over C1 and C2, and gm follows the reference rather than the process, so the MIM corner moves the pole on its own. The crossings below test these cases. Each block's shortest bench, and the one-CFTA bench of the saturation rows, is run once at each crossing, and CI runs them all.
 
 Cases
 -----
@@ -69,19 +69,33 @@ In every case the reference is PTAT, iref = 10 uA · T / 300.15 K with T in kelv
 Benches and rows
 ----------------
 
-The core is judged on the ac bench, the bias distributor on the startup bench and the fref buffer on the fref_loop bench, all as in ``signoff/cuatro_biquad.toml``. The ac bench gives the pole (BP magnitude peak), Q, the LP gain at a tenth of the pole, the largest LP gain from ten times the pole to 300 MHz with nothing on fref, and the LP output with no input, in both ranges. The startup bench gives the time from the enable edge until the vddb current is within 1% of final. The fref_loop bench gives the smallest phase margin of four loops (both ranges, with none and 10 pF on fref).
+The core is judged on the ac bench, the bias distributor on the startup bench, the fref buffer on the fref_loop bench and the CFTA's headroom on the one-CFTA bench, all as in ``signoff/cuatro_biquad.toml``. The ac bench gives the pole (BP magnitude peak), Q, the LP gain at a tenth of the pole, the largest LP gain from ten times the pole to 300 MHz with nothing on fref, and the LP output with no input, in both ranges. The startup bench gives the time from the enable edge until the vddb current is within 1% of final. The fref_loop bench gives the smallest phase margin of four loops (both ranges, with none and 10 pF on fref).
 
-``crossings/crossings.toml`` is a configuration of kind models with its own corners and rows. Its rows hold these figures to the specification's limits, it does not include the locked limits file, and it has no mismatch, source capacitance or fref load sweeps. The core is simulated extracted from its layout, as in the sign-off configuration, and bias and fref_buffer from their schematics.
+``signoff/crossings.toml`` is a configuration of kind models with its own corners and rows. It does not include the locked limits file, and it has no mismatch, source capacitance or fref load sweeps. The pole and Q rows hold their figures 3% inside each edge of the specification's windows, so that a crossing leaves room for mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+   * - lp_pole_wide
+     - 6.18 to 9.71 MHz
+   * - lp_pole_narrow
+     - 1.545 to 2.427 MHz
+   * - bp_q_wide, bp_q_narrow
+     - 0.8755 to 1.165
+
+The LP gain, stop band and offset rows, the bias start-up rows and the buffer's phase margin keep the specification's limits. The saturation margins of the one-CFTA bench (cfta_margin_wide, cfta_margin_narrow, cfta_saturation_wide, cfta_saturation_narrow) keep the limits of the sign-off configuration, and the iref pin's headroom over the 0.2 V of a cascoded NMOS sink is held at ss_hot_low, the crossing with the lowest supply and the largest reference. The core is simulated extracted from its layout, as in the sign-off configuration, and bias, fref_buffer and the one-CFTA bench from their schematics.
 
 Running
 -------
 
-``make crossings JOBS=2`` runs ``signoff run crossings/crossings.toml -j 2``. The figures are written to ``build/signoff/crossings/spec/values.csv`` and ``table.md``, and each run's deck and log to ``build/signoff/crossings/spec/BENCH/CASE``. The 24 runs took 930 s on three cores, while two other runs shared the machine.
+``make signoff``, which ``make test`` and CI call, runs ``signoff run signoff/crossings.toml`` after the other two configurations. The figures are written to ``build/signoff/crossings/spec/values.csv`` and ``table.md``, and each run's deck and log to ``build/signoff/crossings/spec/BENCH/CASE``. The rows that the circuit misses today are listed in ``signoff/pending``.
 
 Results
 -------
 
-The figures come from ``signoff run crossings/crossings.toml -j 3``, the command of ``make crossings``, on commit ab68bee, with the core extracted from its layout and bias and fref_buffer as schematics. The run's report labels every row as met or missed on the schematic, though each run's cells.spice holds the extracted core. The missed figure is in bold.
+The figures below come from ``signoff run crossings/crossings.toml -j 3`` on commit ab68bee, when the configuration still lay in ``crossings/`` and held the specification's windows, with the core extracted from its layout and bias and fref_buffer as schematics. The run's report labels every row as met or missed on the schematic, though each run's cells.spice holds the extracted core. The missed figure is in bold.
 
 .. list-table::
    :header-rows: 1

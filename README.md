@@ -95,7 +95,7 @@ Three planted faults, each a patch in `tests/faults/` whose first lines call it 
 | xp1_sink_short | cuatro_biquad | the NMOS sink copy of every xp1 output drawn and sized at two units where its diode has three, which moves the model's γp and the filter's LP gain | lp_gain_wide |
 | narrow_track_space | core | the Metal2 tracks over the CFTA rows drawn 0.2 um apart, under the kit's 0.21 um | the kit's DRC |
 
-The rows that are not met are listed in `signoff/pending`, which CI prints. "Crossing runs" in doc/ records the runs at the crossings of the ranges, which CI does not make.
+The rows that are not met are listed in `signoff/pending`, which CI prints. `signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges, and CI runs it whole beside the other two configurations ("Crossing runs" in doc/).
 
 ## Layout
 
@@ -122,9 +122,9 @@ The core measures 269.0 um by 246.6 um, an area of 66,333 um2 as signoff prints 
 | Command | What it does |
 |---|---|
 | `make` | runs the ac and burst benches at the typical corner and prints pole, Q, gain and selectivity for both ranges |
-| `make test` | runs what CI runs: the unit tests, the own layout rules, the kit's LVS deck, `signoff run` on both configurations, and the pending list |
+| `make test` | runs what CI runs: the unit tests, the own layout rules, the kit's LVS deck, `signoff run` on the core, filter and crossing configurations, and the pending list |
 | `make records JOBS=3` | runs the model bench at three corners, the distortion sweep, the enable-edge bench and the mismatch samples, and writes "Burst records and dynamic range" and the datasheet's plots, outside CI |
-| `make crossings JOBS=2` | runs the shortest bench of each block at the crossings of the supply, temperature and process ranges, outside CI (see "Crossing runs") |
+| `make mismatch JOBS=2` | runs the ac bench's 30 fixed-seed samples at slow and fast for the rows of `records/mismatch.toml`, outside CI |
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `make` and `make test` install the Python packages of `requirements.txt` in a venv under `build/` themselves, and the layout scripts run in the kit's Python, `$PYTHON_EXE`. `.ci/run` checks for the tools and calls `make test`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 
@@ -136,9 +136,8 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | `benches/` | plain ngspice decks, one for each bench |
 | `measure/` | Python measurement code that the benches run as post scripts |
 | `model/` | the behavioural model, its bench command, the burst records and the datasheet's plots |
-| `records/` | the configuration of the record runs, which `make records` uses |
+| `records/` | the configurations of the record runs and of the mismatch rows at slow and fast, which `make records` and `make mismatch` use |
 | `layout/` | the core's drawing script, its CDL writer and picture script, and the project's own checks of LU.b and wide-metal spacing |
 | `tests/` | pytest tests of the measurement code, the model and the own layout checks, with their written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations of the whole filter and of the drawn core, the locked limits and the pending list |
-| `crossings/` | the configuration of the crossing runs, with its own corners and rows |
+| `signoff/` | the sign-off configurations of the whole filter, of the drawn core and of the crossings, the locked limits and the pending list |
 | `doc/` | the datasheet, the behavioural model, the burst records and dynamic range, the signal path and CFTA structure, the matching account, the design review table, the design failures met so far, the crossing runs, and the attempts at rows still missed |
