@@ -222,3 +222,17 @@ def test_noise_disagreeing_with_ngspice_fails(tmp_path):
     write_noise(tmp_path, 12e-12, 24e-12)
     code, _, message = run_post("noise.py", tmp_path)
     assert code != 0 and "from ngspice" in message
+
+
+def test_pole_supply_takes_the_larger_pole_over_the_smaller(tmp_path):
+    for name, poles in (("wide", (7.2e6, 8.1e6)), ("narrow", (1.95e6, 1.8e6))):
+        for supply, pole in zip(("1.08", "1.32"), poles):
+            frequency, _, bp = biquad(pole, 1.0)
+            write_wrdata(tmp_path / f"pole_supply_{name}_{supply}.txt", "frequency", frequency, {"bp": bp})
+    code, found, message = run_post("pole_supply.py", tmp_path)
+    assert code == 0, message
+    assert found["pole_supply_ratio_wide"] == pytest.approx(8.1 / 7.2, rel=0.002)
+    assert found["pole_supply_ratio_narrow"] == pytest.approx(1.95 / 1.8, rel=0.002)
+    (tmp_path / "pole_supply_narrow_1.32.txt").unlink()
+    code, _, message = run_post("pole_supply.py", tmp_path)
+    assert code != 0 and "pole_supply_narrow_1.32.txt is missing" in message
