@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice by reading and hand calculation, before any circuit existed. The table keeps every case that held for the plan, the fix that was built, and what covers it now. Severity is the review's own. A case marked open is listed in ``signoff/pending``. Figures in the table are from the schematic unless the run named is of the extracted core. The 2 pF case comes from ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at source_cap=2p,5p`` on commit ab68bee, with the core extracted, the disabled current and the wake-up with 10 pF on fref from ``signoff run signoff/cuatro_biquad.toml`` on commit af1fd74, and the buffer's margins and fref range from plain ngspice runs of the buffer made while designing, which are not kept.
+The plan was reviewed twice by reading and hand calculation before any circuit existed, and the drawn core once more. The table keeps every case that held for the plan, the fix that was built, and what covers it now. Severity is the review's own. A case marked open is listed in ``signoff/pending``. Figures in the table are from the schematic unless the run named is of the extracted core. The 2 pF case comes from ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at source_cap=2p,5p`` on commit ab68bee, with the core extracted, the disabled current and the wake-up with 10 pF on fref from ``signoff run signoff/cuatro_biquad.toml`` on commit af1fd74, and the buffer's margins and fref range from plain ngspice runs of the buffer made while designing, which are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +171,15 @@ The restructured signal path was reviewed by a reviewer who had no part in it an
      - minor
      - The document now ties CFTA3's x outputs to vss and names both zeros, near 155 and 260 MHz. The model, listed as open, must follow the new node equations. The budget is measured. With the cut copies, ``signoff sim signoff/cuatro_biquad.toml supply --corner fast --samples 0`` reads 1.18 mW wide at fast, and the signoff run of the drawn core 0.85 mW at typical.
      - rows power_wide and power_narrow, pending item model_bench.
+   * - The pole follows the supply, by a ratio of 1.13 from 1.08 to 1.32 V at typical, and ss at 85 C and 1.08 V puts the wide pole under its window.
+     - serious
+     - Open. The pole_supply bench reads 1.128 wide and 1.095 narrow at typical, and the crossing configuration now runs in CI with the pole and Q windows narrowed by 3%. The circuit change is in progress.
+     - rows supply_ratio_wide and supply_ratio_narrow, the rows of ``signoff/crossings.toml``, their pending items.
+   * - At slow the ac deck reached its operating point only through ngspice's transient fallback.
+     - minor
+     - The pair of CFTA3 has its tail cut, so its drains and the copies they drive carry no current and gmin and source stepping fail on them. ``benches/operating_point.inc`` starts the ac decks from the settled state at slow. The direct operating point matches the end of a 4 us wake-up transient to within 0.01 mV on every node that carries current, and the output currents to within 0.1 nA. The fref_loop and noise decks still use the fallback.
+     - every run of the ac and pole_supply benches converges directly.
+   * - The bench's reference sink took mismatch draws.
+     - minor
+     - The bench sink is an ideal current source, and a row holds the iref pin above the 0.2 V that a cascoded NMOS sink needs.
+     - rows iref_headroom at slow and at ss_hot_low.
