@@ -36,10 +36,11 @@ xdut vdd_dut vddb_dut 0 en wide iref iin fref ilp ibp ibpn ihp ibr iap biquad
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* gear damps fast tones, and against .ac the high tone read 0.26 dB low at a
-* 1 ns step and 0.03 dB low at 0.25 ns, so the step is kept near 1/125 of its period
+* Gear damps fast tones and flatters the selectivity, by 0.26 dB at 1/31 of the high
+* tone's period. At 1/62 of it the selectivity reads 0.06 dB over a run at 1/125, far
+* inside the row's margin, in about half the time.
 save i(vlp) i(vinput)
-tran 0.25n 3.1u 0 0.25n
+tran 0.5n 3.1u 0 0.5n
 let lp = i(vlp)
 let input = i(vinput)
 wrdata burst_wide.txt lp input
@@ -49,7 +50,7 @@ alterparam tone_high = 8meg
 alterparam tone_start = 3.1u
 reset
 save i(vlp) i(vinput)
-tran 1n 9.1u 0 1n
+tran 2n 9.1u 0 2n
 let lp = i(vlp)
 let input = i(vinput)
 wrdata burst_narrow.txt lp input

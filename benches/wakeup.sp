@@ -35,15 +35,18 @@ xdut vdd_dut vddb_dut 0 en wide iref iin fref ilp ibp ibpn ihp ibr iap biquad
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Each record runs about twice its limit past the edge, so a late exit from the band still
+* shows, and its last 5% gives the final value. A step near a hundredth of the wide range's
+* wake-up resolves the exit.
 save v(en) v(iin) i(vlp)
-tran 1n 3u 0 1n
+tran 2n 2.1u 0 2n
 let lp = i(vlp)
 wrdata wakeup_wide.txt v(en) v(iin) lp
 alterparam wide_level = 0
 alterparam input_level = 2.5u
 reset
 save v(en) v(iin) i(vlp)
-tran 2n 8u 0 2n
+tran 4n 6.1u 0 4n
 let lp = i(vlp)
 wrdata wakeup_narrow.txt v(en) v(iin) lp
 .endc

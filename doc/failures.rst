@@ -78,7 +78,7 @@ Burst read the high tone too low
 
 Cause. Gear integration damps fast tones, so at a 1 ns step the 32 MHz tone read 0.26 dB low against .ac, which flattered the selectivity.
 
-Fix. The wide burst run uses a 0.25 ns step (0.03 dB error) and the narrow run 1 ns.
+Fix. The burst runs keep the step near 1/62 of the high tone's period, 0.5 ns wide and 2 ns narrow. Against 0.25 ns and 1 ns, whose high tone read 0.03 dB low against .ac, ``signoff sim signoff/cuatro_biquad.toml burst --corner tt --samples 0`` on the extracted core reads the selectivity 0.05 dB higher in the wide range (25.48 against 25.42 dB) and 0.06 dB higher in the narrow range (26.49 against 26.43 dB), where the finer steps come from a plain ngspice run of the same run deck with only the steps changed.
 
 fref buffer follower gate pulled along by fref
 ----------------------------------------------
