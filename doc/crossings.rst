@@ -256,10 +256,37 @@ The skewed corners and both cases of passives against transistors meet every row
 
 The run's verdict was SIGNOFF FAIL, and its spec check failed on the missed row below alone. In several cases the operating point of the extracted core converged only through ngspice's transient fallback, which signoff notes, and the figures of those cases agree with those of the neighbouring cases.
 
+Runs in CI
+----------
+
+``signoff sim signoff/crossings.toml ac startup fref_loop cfta -j 2``, on the files of commit 2df99db with the ideal bench sink, reads the wide pole at 5.92 MHz at ss_hot_low against the narrowed window's 6.18 MHz, and 9.53 MHz at ff_cold_high against 9.71 MHz. The narrow pole spans 1.558 to 2.249 MHz and Q 0.927 to 1.120, inside their narrowed windows. The iref pin keeps 233 mV over 0.2 V at ss_hot_low. The one-CFTA bench misses three rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Case and device
+   * - cfta_margin_wide
+     - at least 50 mV
+     - -31.8 mV and 47.1 mV
+     - ss_hot_low at xinsrcc, ss_fast_passives at xinsrc
+   * - cfta_margin_narrow
+     - at least 50 mV
+     - 43.6 mV
+     - ss_fast_passives at xinsrc
+   * - cfta_saturation_wide
+     - at least 0 mV
+     - -54.6 mV
+     - ss_hot_low at xzpc
+
+These rows and lp_pole_wide stand in ``signoff/pending`` until the circuit change for the supply and the hot low-supply case is adopted.
+
 Missed cases
 ------------
 
-Only ss_hot_low misses a row, lp_pole_wide, at 5.92 MHz on the extracted core. The schematic, which has carried no wire loads since the core was drawn, reads 6.02 MHz in ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --schematic --samples 0 -j 1`` on commit ab68bee. The circuit was left as it is, and the case stays listed in the pending list as crossing_pole_hot_low. "Pole when hot at low supply" records three attempts at it.
+At the specification's windows, only ss_hot_low misses a row, lp_pole_wide, at 5.92 MHz on the extracted core. The schematic, which has carried no wire loads since the core was drawn, reads 6.02 MHz in ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --schematic --samples 0 -j 1`` on commit ab68bee. The circuit was left as it is, and the case stays listed in the pending list as crossing_pole_hot_low. "Pole when hot at low supply" records three attempts at it.
 
 The reading of the cause is a loss of headroom in the wide range when hot at low supply. Two further runs on commit ab68bee support it. ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --at vdd=1.2 --out build/diagnose/ac_ss_hot_1v2 -j 1`` gives a wide pole of 6.52 MHz on the extracted core, so the same process and temperature pass at 1.2 V. ``signoff sim signoff/cuatro_biquad.toml cfta --corner slow --samples 0 --at temp=85 --at iref=11.932e-6 --out build/diagnose/cfta_slow_hot -j 1`` puts a CFTA on its own bench at the conditions of ss_hot_low. In the wide range with no input, the low-voltage PMOS cascodes of the ib sources at f, z, zc1 and zc2 (xinsrcc, xzpc, xzc1pc, xzc2pc) sit 26 to 32 mV below their saturation voltage, and the pairs sit at the edge (vds 133 mV against 134 mV). The same bench gives a smallest margin of 77 mV at the locked slow corner, which is cold, in the signoff run recorded in the README, and 64 mV at the conditions of ss_hot_low with ``--at vdd=1.2`` added. The reference current and the thermal voltage both rise with temperature, so the saturation voltage of these weak and moderate inversion devices grows while 1.08 V leaves no room for it. The narrow range carries less current, keeps 57 mV of margin and meets its pole, though 1.56 MHz is its lowest on the extracted core. The locked corners do not cover this case, since the slow corner is cold and the fast corner has 1.32 V.
 
