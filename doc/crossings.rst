@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-The locked corners pair slow transistors with low supply and cold, and fast transistors with high supply and heat. The filter does not follow that pairing everywhere. The PTAT reference raises every bias current by 31% from 0 to 85 C, so a CFTA has the least headroom when it is hot at low supply, not when it is cold. Each X output of a CFTA subtracts an NMOS copy from a PMOS one, so a process that skews the two device types moves the outputs' balance. The pole is set by weak-inversion gm over C1 and C2, and gm follows the reference rather than the process, so the MIM corner moves the pole on its own. The crossings below test these cases. Each block's shortest bench is run once at each crossing, outside CI.
+The locked corners pair slow transistors with low supply and cold, and fast transistors with high supply and heat. The filter does not follow that pairing everywhere. The PTAT reference raises every bias current by 31% from 0 to 85 C, so a CFTA has the least headroom when it is hot at low supply, not when it is cold. Each X output of a CFTA subtracts an NMOS copy from a PMOS one, so a process that skews the two device types moves the outputs' balance. The pole is set by weak-inversion gm over C1 and C2, and gm follows the reference rather than the process, so the MIM corner moves the pole on its own. The crossings below test these cases. Each block's shortest bench, and the one-CFTA bench of the saturation rows, is run once at each crossing, and CI runs them all.
 
 Cases
 -----
@@ -69,19 +69,33 @@ In every case the reference is PTAT, iref = 10 uA · T / 300.15 K with T in kelv
 Benches and rows
 ----------------
 
-The core is judged on the ac bench, the bias distributor on the startup bench and the fref buffer on the fref_loop bench, all as in ``signoff/cuatro_biquad.toml``. The ac bench gives the pole (BP magnitude peak), Q, the LP gain at a tenth of the pole, the largest LP gain from ten times the pole to 300 MHz with nothing on fref, and the LP output with no input, in both ranges. The startup bench gives the time from the enable edge until the vddb current is within 1% of final. The fref_loop bench gives the smallest phase margin of four loops (both ranges, with none and 10 pF on fref).
+The core is judged on the ac bench, the bias distributor on the startup bench, the fref buffer on the fref_loop bench and the CFTA's headroom on the one-CFTA bench, all as in ``signoff/cuatro_biquad.toml``. The ac bench gives the pole (BP magnitude peak), Q, the LP gain at a tenth of the pole, the largest LP gain from ten times the pole to 300 MHz with nothing on fref, and the LP output with no input, in both ranges. The startup bench gives the time from the enable edge until the vddb current is within 1% of final. The fref_loop bench gives the smallest phase margin of four loops (both ranges, with none and 10 pF on fref).
 
-``crossings/crossings.toml`` is a configuration of kind models with its own corners and rows. Its rows hold these figures to the specification's limits, it does not include the locked limits file, and it has no mismatch, source capacitance or fref load sweeps. The core is simulated extracted from its layout, as in the sign-off configuration, and bias and fref_buffer from their schematics.
+``signoff/crossings.toml`` is a configuration of kind models with its own corners and rows. It does not include the locked limits file, and it has no mismatch, source capacitance or fref load sweeps. The pole and Q rows hold their figures 3% inside each edge of the specification's windows, so that a crossing leaves room for mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+   * - lp_pole_wide
+     - 6.18 to 9.71 MHz
+   * - lp_pole_narrow
+     - 1.545 to 2.427 MHz
+   * - bp_q_wide, bp_q_narrow
+     - 0.8755 to 1.165
+
+The LP gain, stop band and offset rows, the bias start-up rows and the buffer's phase margin keep the specification's limits. The saturation margins of the one-CFTA bench (cfta_margin_wide, cfta_margin_narrow, cfta_saturation_wide, cfta_saturation_narrow) keep the limits of the sign-off configuration, and the iref pin's headroom over the 0.2 V of a cascoded NMOS sink is held at ss_hot_low, the crossing with the lowest supply and the largest reference. The core is simulated extracted from its layout, as in the sign-off configuration, and bias, fref_buffer and the one-CFTA bench from their schematics.
 
 Running
 -------
 
-``make crossings JOBS=2`` runs ``signoff run crossings/crossings.toml -j 2``. The figures are written to ``build/signoff/crossings/spec/values.csv`` and ``table.md``, and each run's deck and log to ``build/signoff/crossings/spec/BENCH/CASE``. The 24 runs took 930 s on three cores, while two other runs shared the machine.
+``make signoff``, which ``make test`` and CI call, runs ``signoff run signoff/crossings.toml`` after the other two configurations. The figures are written to ``build/signoff/crossings/spec/values.csv`` and ``table.md``, and each run's deck and log to ``build/signoff/crossings/spec/BENCH/CASE``. The rows that the circuit misses today are listed in ``signoff/pending``.
 
 Results
 -------
 
-The figures come from ``signoff run crossings/crossings.toml -j 3``, the command of ``make crossings``, on commit ab68bee, with the core extracted from its layout and bias and fref_buffer as schematics. The run's report labels every row as met or missed on the schematic, though each run's cells.spice holds the extracted core. The missed figure is in bold.
+The figures below come from ``signoff run crossings/crossings.toml -j 3`` on commit ab68bee, when the configuration still lay in ``crossings/`` and held the specification's windows, with the core extracted from its layout and bias and fref_buffer as schematics. The run's report labels every row as met or missed on the schematic, though each run's cells.spice holds the extracted core. The missed figure is in bold.
 
 .. list-table::
    :header-rows: 1
@@ -242,10 +256,37 @@ The skewed corners and both cases of passives against transistors meet every row
 
 The run's verdict was SIGNOFF FAIL, and its spec check failed on the missed row below alone. In several cases the operating point of the extracted core converged only through ngspice's transient fallback, which signoff notes, and the figures of those cases agree with those of the neighbouring cases.
 
+Runs in CI
+----------
+
+``signoff sim signoff/crossings.toml ac startup fref_loop cfta -j 2``, on the files of commit 2df99db with the ideal bench sink, reads the wide pole at 5.92 MHz at ss_hot_low against the narrowed window's 6.18 MHz, and 9.53 MHz at ff_cold_high against 9.71 MHz. The narrow pole spans 1.558 to 2.249 MHz and Q 0.927 to 1.120, inside their narrowed windows. The iref pin keeps 233 mV over 0.2 V at ss_hot_low. The one-CFTA bench misses three rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Case and device
+   * - cfta_margin_wide
+     - at least 50 mV
+     - -31.8 mV and 47.1 mV
+     - ss_hot_low at xinsrcc, ss_fast_passives at xinsrc
+   * - cfta_margin_narrow
+     - at least 50 mV
+     - 43.6 mV
+     - ss_fast_passives at xinsrc
+   * - cfta_saturation_wide
+     - at least 0 mV
+     - -54.6 mV
+     - ss_hot_low at xzpc
+
+These rows and lp_pole_wide stand in ``signoff/pending`` until the circuit change for the supply and the hot low-supply case is adopted.
+
 Missed cases
 ------------
 
-Only ss_hot_low misses a row, lp_pole_wide, at 5.92 MHz on the extracted core. The schematic, which has carried no wire loads since the core was drawn, reads 6.02 MHz in ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --schematic --samples 0 -j 1`` on commit ab68bee. The circuit was left as it is, and the case stays listed in the pending list as crossing_pole_hot_low. "Pole when hot at low supply" records three attempts at it.
+At the specification's windows, only ss_hot_low misses a row, lp_pole_wide, at 5.92 MHz on the extracted core. The schematic, which has carried no wire loads since the core was drawn, reads 6.02 MHz in ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --schematic --samples 0 -j 1`` on commit ab68bee. The circuit was left as it is, and the case stays listed in the pending list as crossing_pole_hot_low. "Pole when hot at low supply" records three attempts at it.
 
 The reading of the cause is a loss of headroom in the wide range when hot at low supply. Two further runs on commit ab68bee support it. ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --at vdd=1.2 --out build/diagnose/ac_ss_hot_1v2 -j 1`` gives a wide pole of 6.52 MHz on the extracted core, so the same process and temperature pass at 1.2 V. ``signoff sim signoff/cuatro_biquad.toml cfta --corner slow --samples 0 --at temp=85 --at iref=11.932e-6 --out build/diagnose/cfta_slow_hot -j 1`` puts a CFTA on its own bench at the conditions of ss_hot_low. In the wide range with no input, the low-voltage PMOS cascodes of the ib sources at f, z, zc1 and zc2 (xinsrcc, xzpc, xzc1pc, xzc2pc) sit 26 to 32 mV below their saturation voltage, and the pairs sit at the edge (vds 133 mV against 134 mV). The same bench gives a smallest margin of 77 mV at the locked slow corner, which is cold, in the signoff run recorded in the README, and 64 mV at the conditions of ss_hot_low with ``--at vdd=1.2`` added. The reference current and the thermal voltage both rise with temperature, so the saturation voltage of these weak and moderate inversion devices grows while 1.08 V leaves no room for it. The narrow range carries less current, keeps 57 mV of margin and meets its pole, though 1.56 MHz is its lowest on the extracted core. The locked corners do not cover this case, since the slow corner is cold and the fast corner has 1.32 V.
 
