@@ -18,7 +18,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 CORE_GDS := build/gds/core.gds
 
-.PHONY: all test unit signoff pending records mismatch clean layout lvs drc rules
+.PHONY: all test unit signoff pending nodeset records mismatch clean layout lvs drc rules
 
 all: $(VENV)/installed layout
 	signoff sim $(CONFIG) ac burst --corner tt
@@ -56,6 +56,12 @@ records: $(VENV)/installed layout
 # the pole and Q rows under mismatch at slow and fast, which CI does not run
 mismatch: $(VENV)/installed layout
 	signoff sim $(MISMATCH) ac --corner slow,fast -j $(JOBS) --out $(RUNS)/mismatch
+
+# the nodeset files of the ac circuit, from its operating point at the slow corner
+nodeset: $(VENV)/installed layout
+	signoff sim $(RECORDS) operating_point --corner slow --out $(RUNS)/operating_point
+	cp $(RUNS)/operating_point/spec/operating_point/slow/operating_point.inc benches/operating_point.inc
+	cp $(RUNS)/operating_point/spec/operating_point/slow/operating_point_blocks.inc benches/operating_point_blocks.inc
 
 pending:
 	@echo "signoff/pending:"

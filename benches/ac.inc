@@ -1,4 +1,5 @@
 .include ac_circuit.inc
+.include operating_point.inc
 
 .control
 set num_threads=1

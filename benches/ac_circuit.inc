@@ -27,5 +27,3 @@ cexternal fref 0 {fref_load}
 .include next_stage.inc
 
 xdut vdd_dut vddb_dut 0 en wide iref iin fref ilp ibp ibpn ihp ibr iap biquad
-
-.include operating_point.inc

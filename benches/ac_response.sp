@@ -1,6 +1,7 @@
 cuatro-biquad small-signal response in both ranges from 10 kHz to 1 GHz, for the model and its plots
 .include ../cells/biquad.spice
 .include ac_circuit.inc
+.include operating_point.inc
 
 .control
 set num_threads=1

@@ -37,6 +37,8 @@ xbuffer vdd_dut 0 enb ibuf fref loop_in loop_out fref_buffer
 vprobe loop_in loop_out dc 0 ac 1
 iprobe 0 loop_out dc 0 ac 0
 
+.include operating_point_blocks.inc
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -47,6 +47,8 @@ cap iap 0 0.2p
 
 xdut vdd_dut vddb_dut 0 en wide iref iin fref ilp ibp ibpn ihp ibr iap biquad
 
+.include operating_point.inc
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,6 +1,7 @@
 cuatro-biquad pole at both ends of the supply range, both ranges
 .include ../cells/biquad.spice
 .include ac_circuit.inc
+.include operating_point.inc
 
 .control
 set num_threads=1
