@@ -171,15 +171,83 @@ The restructured signal path was reviewed by a reviewer who had no part in it an
      - minor
      - The document now ties CFTA3's x outputs to vss and names both zeros, near 155 and 260 MHz. The model, listed as open, must follow the new node equations. The budget is measured. With the cut copies, ``signoff sim signoff/cuatro_biquad.toml supply --corner fast --samples 0`` reads 1.18 mW wide at fast, and the signoff run of the drawn core 0.85 mW at typical.
      - rows power_wide and power_narrow, pending item model_bench.
-   * - The pole follows the supply, by a ratio of 1.13 from 1.08 to 1.32 V at typical, and ss at 85 C and 1.08 V puts the wide pole under its window.
+
+Review of the drawn core and the whole operating range
+------------------------------------------------------
+
+The drawn core was reviewed with scratch runs of its extraction across the supply, temperature, process and mismatch, and the plan's section on the whole operating range was written from it. The rows below give each finding that this revision answers, with the row or run that covers it now. Figures are from the runs on commit 673f8e7 that the README records, with the core extracted, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The pole follows the supply, 7.22 to 8.17 MHz from 1.08 to 1.32 V at typical, and ss at 85 C and 1.08 V puts the wide pole at 5.92 MHz, under its window (finding 22).
      - serious
-     - Open. The pole_supply bench reads 1.128 wide and 1.095 narrow at typical, and the crossing configuration now runs in CI with the pole and Q windows narrowed by 3%. The circuit change is in progress.
-     - rows supply_ratio_wide and supply_ratio_narrow, the rows of ``signoff/crossings.toml``, their pending items.
-   * - At slow the ac deck reached its operating point only through ngspice's transient fallback.
+     - "Pole over supply and temperature" splits the term: the pairs' output conductance, whose drain follows vdd through the diode loads, gives about two thirds and the copies' ratio a third. The loads and every copy became low-voltage cascode mirrors on their own line pcasl, which removes the copies' part and lifts the pair's drain margin at ss, 85 C, 1.08 V to above 50 mV. The ratio falls from 1.13 to about 1.09 wide and 1.05 narrow, still over 1.03, and the three attempts in "Pole over supply" show that only a cascoded pair would meet it, which 1.08 V cannot hold. The temperature term is within 1.8% at every process.
+     - rows supply_ratio_wide and supply_ratio_narrow (pending), the crossing rows of ``signoff/crossings.toml``.
+   * - The tails follow the vss drop under each CFTA, since vbn reaches them as a voltage (finding 24).
+     - serious
+     - Bias reaches each CFTA as a current into its own line diode beside its copies, and the tails of CFTA1 and CFTA2 share one diode drawn between them. The wiring account of the vss returns is not built yet.
+     - the structure document, layout/core.py, pending item wiring_account.
+   * - The narrow pole under mismatch, sigma 3.3% wide and 5.9% narrow, a third to a half of it the vbn diode of 4 um2 (finding 27).
+     - serious
+     - The shared tail diode has 48 um2, and the bench's reference sink no longer takes draws. The pole's sigma is held by rows, see the pending list and "Pole spread under mismatch".
+     - rows lp_pole_wide_sigma and lp_pole_narrow_sigma, the mismatch rows at slow and fast in records/mismatch.toml.
+   * - At slow the ac, fref_loop and noise decks reached their operating point only through ngspice's transient fallback (finding 31).
      - minor
-     - The pair of CFTA3 has its tail cut, so its drains and the copies they drive carry no current and gmin and source stepping fail on them. ``benches/operating_point.inc`` starts the ac decks from the settled state at slow. The direct operating point matches the end of a 4 us wake-up transient to within 0.01 mV on every node that carries current, and the output currents to within 0.1 nA. The fref_loop and noise decks still use the fallback.
-     - every run of the ac and pole_supply benches converges directly.
-   * - The bench's reference sink took mismatch draws.
+     - The node is CFTA3's pair, whose tail is cut, so its drains and the copies they drive carry no current and gmin and source stepping fail on them. ``make nodeset`` writes benches/operating_point.inc and its copy for the fref_loop deck's names from a direct operating point at slow. Against the transient fallback's state at slow, every labelled net that carries current agrees within 0.004 mV; only CFTA3's pair nodes, which carry no current, differ, by up to 0.1 V.
+     - the ac, pole_supply, fref_loop and noise decks converge directly at tt, slow and fast.
+   * - Stale records: the review table said the pairs are cascoded, C2/C1 is 0.84 and f3 parks near 0.35 V, bias.spice gave the unit 5.6 uA, no document said the extraction is capacitance only, and the narrow range has no THD row (finding 33).
      - minor
-     - The bench sink is an ideal current source, and a row holds the iref pin above the 0.2 V that a cascoded NMOS sink needs.
-     - rows iref_headroom at slow and at ss_hot_low.
+     - The table and bias.spice are true to the cells, the README and datasheet say that the extraction is capacitance only, and measure/wakeup.py fails a record whose final LP level lies outside the LP gain window of its DC input. The narrow THD row belongs with the source and load rows and is listed as not built.
+     - tests of measure/wakeup.py, pending item narrow_thd.
+   * - The bench's reference sink took mismatch draws, about 1.7% on iref (finding 34).
+     - minor
+     - The sink is an ideal current source, and a row holds the iref pin 0.2 V above ground, what a cascoded NMOS sink needs. The pole follows iref by 0.85% per percent wide and 0.97% narrow (``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at iref=9e-6,11e-6`` on commit 673f8e7), which the datasheet gives.
+     - row iref_headroom at slow and at ss_hot_low.
+
+Review of the current lines and the load cascodes
+-------------------------------------------------
+
+The changed plan, the current lines, the shared tail diode and the low-voltage cascode loads on the Ib cascodes' line pcas, was given with the specification alone to a reviewer who had no part in it. The review worked by hand calculation, short numpy scripts and ngspice test circuits of its own with the kit's devices, and did not see the netlists. Its findings and the response are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - One pcas line cannot bias both the Ib cascodes and the load cascodes, which run six times denser, so every load's lower device sits in its linear region (35 mV against a Vdsat of 248 mV at ss, 85 C, 1.08 V wide).
+     - serious
+     - Confirmed: on the extracted core with the loads on pcas the wide Q read 1.20 at typical and 1.40 at fast. The loads and copies now have their own line pcasl, a drop of 0.2 V wide and 0.14 V narrow over a replica of their cascodes. The load diodes' cascodes may enter their linear region at fast, and the margin rows leave them out.
+     - rows cfta_margin_wide and cfta_margin_narrow at every corner and crossing, "Copy cascodes when hot at low supply".
+   * - The pair's drain node d1 falls far under the 40-times rule, to 115 to 138 MHz wide with the best line.
+     - serious
+     - Confirmed in size and kept: the injection runs of the structure document read 112 MHz wide and 48.8 MHz narrow at typical, against 123 and 48.2 MHz for the self-cascode loads before. Q is centred with this lag by C2/C1, as before, and the Q rows hold at every corner and crossing.
+     - rows bp_q_wide, bp_q_narrow, the source rows and the crossing rows.
+   * - A diode-loaded pair cannot meet the 1.03 supply budget, since d1 sits a Vsg under vdd.
+     - serious
+     - Confirmed, see the first row of the previous table and "Pole over supply".
+     - rows supply_ratio_wide and supply_ratio_narrow (pending).
+   * - A cascoded tail does not fit under the pair at ss and 1.08 V.
+     - serious
+     - Known and kept: the tail cascode runs in its linear region by design, as the structure document says, and the tail current is measured by the pole rows.
+     - rows lp_pole_wide and lp_pole_narrow at every corner and crossing.
+   * - With 2.7% from the follower mirrors and tails, the pole's sigma cannot reach 2.5% wide.
+     - serious
+     - Confirmed on the samples, see "Pole spread under mismatch".
+     - rows lp_pole_wide_sigma and lp_pole_narrow_sigma (pending).
+   * - The CI time overruns with eleven crossing cases and the supply rows on a 110 s ac deck.
+     - serious
+     - The ac deck sweeps only the bands that its figures read and starts from the nodeset, so a run takes 7 to 9 s here instead of 43 to 90 s. The README gives CI's measured time.
+     - the CI run recorded in the README.
+   * - The lines scale by five, not four, so Ib narrow or wide differs from the plan's 20 and 5 uA.
+     - minor
+     - Not taken. The wide Ib is 24 uA at typical, which the active power row covers at 0.92 mW, and the tail line scales 4.67 times so that both ranges centre in their windows.
+     - rows power_wide and power_narrow, the pole rows.
