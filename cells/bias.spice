@@ -85,7 +85,7 @@ xncsw ncs enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV dro
 xncdiode ncp ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8          ; turns the unit round
 xncsrc vbnc ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8           ; uncascoded, since vbnc sits within 0.2 V of vddb at the slow corner
 xnctop vbnc vbnc ncmid vss sg13_lv_nmos w=4u l=0.3u ng=2       ; one nc unit, at the density of the copies' cascodes
-xncbot ncmid ncmid vss vss sg13_lv_nmos w=2u l=1u              ; one nu unit, so that every nmos copy sits at its diode's vds
+xncbot ncmid ncmid vss vss sg13_lv_nmos w=2.3u l=1u            ; 1.15 nu units, so that the nmos copies sit a few mV under their diodes' vds, which centres the lp offset over the corners
 xwire_vbnc vbnc vss cparasitic c=60f
 
 * fixed nmos line, the same current in both ranges

@@ -172,3 +172,45 @@ Crossing loss put on the cascodes
 Cause. The crossing document first read the wide pole's loss at ss_hot_low as the ib cascodes leaving saturation, from the one-CFTA bench at the same conditions. A shorter pcas drop that put the cascodes back in saturation left the pole at 5.93 MHz. The loss follows the pairs, whose output conductance loads their loads at 1.08 V.
 
 Fix. The crossing document and the pending list now give the pairs' drain margin as the cause, and "Pole when hot at low supply" records the attempts, of which wider upper self-cascode devices bring the case inside its window. That change is not adopted yet.
+
+Load cascodes on the Ib cascodes' line ran their lower devices in the linear region
+----------------------------------------------------------------------------------
+
+Cause. The low-voltage cascode loads first took their cascode gate from pcas, whose replica runs at the density of the Ib cascodes. The load cascodes run about six times denser, so their larger Vsg ate the line's drop and left every lower device in its linear region. The pair then drove a load of low conductance through a cascode, and ``signoff sim signoff/cuatro_biquad.toml ac --corner tt,slow,fast --samples 0`` on the extracted core read a wide Q of 1.20 at typical and 1.40 at fast. The fresh review of the changed plan found the same by hand.
+
+Fix. The loads and their copies have their own line pcasl, a drop over a replica at their own density. The same command then read 1.04 at typical and 1.14 at fast.
+
+The model took a capacitor unit of the old size
+-----------------------------------------------
+
+Cause. The block deck of the model characterises one MIM unit, and benches/model_blocks.sp named its size itself. When the core's unit grew from 20.42 to 20.95 um the model kept the old one, and ``signoff sim signoff/cuatro_biquad.toml model --corner tt`` read a pole error of 5.02%, over its 5% limit.
+
+Fix. The bench's unit follows the core's, and model/bench.py fails when the block deck's unit or lead differs from the core's. The same command then read 0.48%.
+
+A nodeset from the transient fallback did not converge
+------------------------------------------------------
+
+Cause. The first nodeset files were written from the state that ngspice's transient fallback reaches at slow. CFTA3's pair nodes carry no current and take another value there than in a direct operating point, and from that start the ac, fref_loop and noise decks at slow still fell back to the transient operating point.
+
+Fix. ``make nodeset`` writes the files from a direct operating point that starts from the committed ones, and names only the filter's labelled nets. Every deck then converged directly at tt, slow and fast.
+
+Longer device rows broke the NWell tie rule
+-------------------------------------------
+
+Cause. The wider Ib sources and the load copies lengthened the PMOS rows of the CFTA, and the kit's DRC deck reported LU.a, P+ active more than 20 um from an NWell tie, in the middle of the mirror rows.
+
+Fix. The Ib sources are split over four rows, and each mirror row has a tie in its middle.
+
+The planted start-up fault no longer fails
+------------------------------------------
+
+Cause. The vbnc replica's PMOS diode and source were widened fourfold so that the replica's cascode keeps 50 mV at ss, 85 C, 1.08 V, where it had 15 mV. The wider source conducts enough in weak inversion to start the loop by itself, so with the start-up device removed ``signoff sim signoff/cuatro_biquad.toml startup --corner tt,slow,fast --schematic`` on a patched copy read a narrow start of 182, 182 and 207 ns, inside the 1500 ns limit.
+
+Fix, open. The start-up device is kept as the guard against the loop's zero-current state, and the fault stays in the configuration as a listed miss. The design was not made weaker to catch it.
+
+The disabled current rose to 0.96 uA at fast
+--------------------------------------------
+
+Cause. The new line pcasl is parked high while disabled, like pcas, and the NMOS sinks of both lines then hold 1.32 V with their gates parked low. At ff and 85 C they leaked about 130 nA, and ``signoff sim signoff/cuatro_biquad.toml ac startup supply --corner tt,slow,fast --samples 0`` read idd_off at 0.956 uA against the 1 uA limit.
+
+Fix. A switch at the foot of each line's sinks opens while disabled. An operating point of the disabled filter at fast then drew 0.82 uA.
