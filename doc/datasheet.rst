@@ -45,12 +45,14 @@ Pins
 Operating conditions
 --------------------
 
-The filter is specified from 1.08 to 1.32 V and from 0 to 85 C, with iref scaled as 10 uA times T / 300.15 K. The rows run at three corners: typical (tt, 1.2 V, 27 C), slow (ss devices with the worst-case passives, 1.08 V, 0 C) and fast (ff devices with the best-case passives, 1.32 V, 85 C). "Crossing runs" gives the other pairings of process, supply and temperature. Of those, slow devices at 85 C and 1.08 V put the wide pole at 5.92 MHz on the extracted core, under its 6 MHz limit (``signoff run crossings/crossings.toml`` on ab68bee), and this case stays open.
+The filter is specified from 1.08 to 1.32 V and from 0 to 85 C, with iref scaled as 10 uA times T / 300.15 K. The rows run at three corners: typical (tt, 1.2 V, 27 C), slow (ss devices with the worst-case passives, 1.08 V, 0 C) and fast (ff devices with the best-case passives, 1.32 V, 85 C). The crossing configuration runs eight other pairings of process, supply, temperature and passives in every sign-off, and holds the pole and Q there to their windows less 3% at each edge ("Crossing runs").
+
+The pole follows iref in both ranges, since the pairs run in weak inversion: 0.85% per percent of iref wide and 0.97% narrow at typical, from 9 to 11 uA (extracted, ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at iref=9e-6,11e-6`` on commit 673f8e7). The radio's reference error reaches the pole at that rate. The iref pin sits at least 0.2 V above vss, what a cascoded NMOS sink needs, at every corner and crossing (row iref_headroom).
 
 Source of each figure
 ---------------------
 
-Every figure below names its source. Extracted means the drawn core's Magic extraction with the schematics of bias and fref_buffer, which are not drawn. Schematic means the one-CFTA bench, which stays schematic. Model means the Python model of "Behavioural model".
+Every figure below names its source. Extracted means the drawn core's Magic extraction with the schematics of bias and fref_buffer, which are not drawn. The extraction is capacitance only, so no figure includes the wiring's resistance. Schematic means the one-CFTA bench, which stays schematic. Model means the Python model of "Behavioural model".
 
 .. list-table::
    :header-rows: 1
@@ -60,12 +62,15 @@ Every figure below names its source. Extracted means the drawn core's Magic extr
      - Commit
    * - sign-off run
      - ``signoff run signoff/cuatro_biquad.toml``
-     - ab68bee
+     - cf632f9
+   * - crossing run
+     - ``signoff run signoff/crossings.toml``
+     - cf632f9
    * - record runs
      - ``make records``, which runs the benches of records/records.toml with ``signoff sim``
      - 7c7ac4c
 
-The circuits, benches and measurements behind the rows are the same on both commits.
+The record runs predate the current lines, the load cascodes and the ideal reference sink, and were not made again on this revision. The figures and plots that name them describe the design of commit 7c7ac4c.
 
 Ranges
 ------
@@ -312,7 +317,7 @@ These come from the ac bench's samples of the record runs on the extracted core,
 Area
 ----
 
-The drawn core measures 269.0 um by 246.6 um, 66,333 um² (core.area_um2 of ``signoff run signoff/core.toml`` on ab68bee). The bias distributor and the buffer are not drawn and are not included.
+The drawn core measures 309.9 um by 262.1 um, 81,215 um² (core.area_um2 of ``signoff run signoff/core.toml`` on 673f8e7). The bias distributor and the buffer are not drawn and are not included.
 
 .. image:: core_layout.png
 

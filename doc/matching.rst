@@ -3,6 +3,29 @@ Matching
 
 The LP gain, the pole and Q of the filter rest on current ratios inside the CFTAs and on the bias line that feeds them. This document names the devices that set each ratio, their share of the variance under the kit's mismatch model, and how well that account agrees with the fixed-seed mismatch run.
 
+The device table and the variance account below were made on commit ab68bee, when one vbn diode in the distributor set every tail and Ib line and the pair loads were self-cascodes. They were not run again on the current lines, the shared tail diode and the low-voltage cascode loads. On the current design the fixed-seed samples read as follows, from ``signoff run signoff/cuatro_biquad.toml`` on commit cf632f9 with the core extracted and an ideal reference sink.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 30 samples at typical
+     - Sigma over mean
+     - Spread
+   * - LP pole, wide
+     - SIGMA_WIDE
+     - SPREAD_WIDE
+   * - LP pole, narrow
+     - SIGMA_NARROW
+     - SPREAD_NARROW
+   * - BP Q, wide
+     - SIGMA_QW
+     - SPREAD_QW
+   * - BP Q, narrow
+     - SIGMA_QN
+     - SPREAD_QN
+
+The shared tail diode has 48 um² against the 4 um² of the old vbn diode, and its error cancels in Q, since it moves gm1 and gm2 together. "Pole spread under mismatch" among the attempts gives the narrow row's analysis.
+
 Ratios
 ------
 

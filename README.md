@@ -2,7 +2,7 @@
 
 cuatro-biquad is a current-mode baseband channel filter for the receive path of a duty-cycled radio, on IHP SG13G2 sg13_lv devices at 1.2 V. It is the single-input five-output universal biquad of "A new current tunable current input current output biquad using CFTAs" (Section 2), built from three identical current follower transconductance amplifiers (CFTAs) and two grounded MIM capacitors. The low-pass pole sits near 7.7 MHz in the wide range and 1.9 MHz in the narrow range, at a Q near 1, and the filter settles within a microsecond of enable.
 
-The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds over temperature. The wide range raises every bias current of the CFTAs fivefold, which moves the pole about fourfold and keeps Q. While disabled, every branch of the distributor is cut by a series switch and every node of the CFTAs is parked, so each wake-up starts from the same state. "Signal path and CFTA structure" in doc/ describes the signal path and the CFTA as built.
+The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds over temperature. The bias distributor brings every bias to the CFTAs as a current into a diode beside its copies, and the tails of the two integrating CFTAs share one diode, so a diode error moves both transconductances together and leaves Q. The pair loads and their copies are low-voltage cascode mirrors, which keep every copy's ratio when the supply moves. The wide range raises every bias current of the CFTAs about fivefold, which moves the pole about fourfold and keeps Q. While disabled, every branch of the distributor is cut by a series switch and every node of the CFTAs is parked, so each wake-up starts from the same state. "Signal path and CFTA structure" in doc/ describes the signal path and the CFTA as built, and "Pole over supply and temperature" the causes of the pole's supply and temperature terms.
 
 ## Block diagram
 
@@ -13,13 +13,15 @@ The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds ov
           | bias: reference, range and   |
           | enable switching, lines      |
           +--+-----------------------+---+
-        vbn, vbnc, enb            ibuf, enb
+   line currents, tail line,      ibuf, enb
+   vbnc, pcas, pcasl, enb            |
              |                       |
  iin ---> +--v----------------+   +--v-----------+
           | core              |   | fref_buffer  |
           | f3 [CFTA3] -> f2  |   | folded FVF   |
           | f2 [CFTA2] -> n2  |<--+ holds fref   +---> fref
           | f1 [CFTA1] -> n1  |   +--------------+
+          | tail diode of 1,2 |
           | C1, C2 to fref    |
           +--+--+--+--+--+--+-+
              |  |  |  |  |  |
@@ -87,25 +89,26 @@ model_agreement was open in that run because the model did not exist yet. `.ci/r
 
 The drawn core has its own configuration, `signoff/core.toml`, whose run on the same commit ended SIGNOFF PASS: DRC clean, LVS matched, core_lp_pole_wide met on the extracted core, and the layout fault caught.
 
-Three planted faults, each a patch in `tests/faults/` whose first lines call it a deliberate test bug, must each turn a passing item into a failing one in `signoff run`.
+Four planted faults, each a patch in `tests/faults/` whose first lines call it a deliberate test bug, must each turn a passing item into a failing one in `signoff run`.
 
 | Fault | Configuration | Slip | Must fail |
 |---|---|---|---|
-| vbnc_start_missing | cuatro_biquad | the start-up device of the vbnc replica left out of the distributor | bias_start_narrow |
+| vbnc_start_missing | cuatro_biquad | the start-up device of the vbnc replica left out of the distributor | bias_start_narrow, which it no longer fails (listed in `signoff/pending`) |
 | xp1_sink_short | cuatro_biquad | the NMOS sink copy of every xp1 output drawn and sized at two units where its diode has three, which moves the model's γp and the filter's LP gain | lp_gain_wide |
+| tail_range_switch_missing | cuatro_biquad | the wide group of the shared tail line drawn with an always-on device where its range switch belongs | lp_pole_narrow |
 | narrow_track_space | core | the Metal2 tracks over the CFTA rows drawn 0.2 um apart, under the kit's 0.21 um | the kit's DRC |
 
 The rows that are not met are listed in `signoff/pending`, which CI prints. `signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges, and CI runs it whole beside the other two configurations ("Crossing runs" in doc/).
 
 ## Layout
 
-`layout/core.py` draws the core with klayout.db from the kit's PCells and writes `build/gds/core.gds`, which the build makes and git never holds. The CFTA is drawn once and placed three times side by side. A Metal4 bus under the CFTAs carries the core's ports and the nets between them, and every port is labelled on it in the top cell. Below the bus lies one array of 54 unit MIMs of 20.42 um. The sixteen units of C1 and the ten of C2 share a centroid in the inner four rows of seven, with two inner dummies, and a ring of dummies with both plates on vss surrounds them. The two lead resistors sit beside the third CFTA. The script draws all wiring itself as straight Metal2 tracks over the device rows and Metal3 trunks between them.
+`layout/core.py` draws the core with klayout.db from the kit's PCells and writes `build/gds/core.gds`, which the build makes and git never holds. The CFTA is drawn once and placed three times side by side, with the tail diode that CFTA1 and CFTA2 share drawn in a small cell between the first two. A Metal4 bus under the CFTAs carries the core's ports and the nets between them, and every port is labelled on it in the top cell. Below the bus lies one array of 54 unit MIMs of 20.95 um. The sixteen units of C1 and the ten of C2 share a centroid in the inner four rows of seven, with two inner dummies, and a ring of dummies with both plates on vss surrounds them. The two lead resistors sit beside the third CFTA. The script draws all wiring itself as straight Metal2 tracks over the device rows and Metal3 trunks between them.
 
-Inside the CFTA, each pair device is drawn as four units of two fingers in the order ABBA BAAB. The mirrors that set the current-follower ratio (xdn with xzn, xzc1n and xzc2n) and the transconductance ratios (the pair loads with their copies, and xnd1 and xnd2 with the sinks) are interdigitated in their rows, and the upper devices of the PMOS self-cascodes repeat the order of the row below them. Each row ends in a dummy finger whose terminals all lie on the row's bulk.
+Inside the CFTA, each pair device is drawn as four units of two fingers in the order ABBA BAAB. The mirrors that set the current-follower ratio (xdn with xzn, xzc1n and xzc2n) and the transconductance ratios (the pair loads with their copies, and xnd1 and xnd2 with the sinks) are interdigitated in their rows, and the cascodes of the PMOS copies repeat the order of the row below them. The local line diode xlinediode sits in the middle of its copies xpsink and xrepsink, and the tail diode of the core is drawn as three units between dummies. The Ib sources are spread over four rows in alternating order. Each row ends in a dummy finger whose terminals all lie on the row's bulk, and the long PMOS rows carry an NWell tie in their middle.
 
 ![core layout](doc/core_layout.png)
 
-The core measures 269.0 um by 246.6 um, an area of 66,333 um2 as signoff prints it (core.area_um2).
+The core measures 309.9 um by 262.1 um, an area of 81,215 um2 as signoff prints it (core.area_um2 of `signoff run signoff/core.toml` on commit 673f8e7), against 66,333 um2 before the current lines and the wider Ib sources.
 
 | Command | Check |
 |---|---|
@@ -115,7 +118,7 @@ The core measures 269.0 um by 246.6 um, an area of 66,333 um2 as signoff prints 
 | `make rules` | runs the project's own LU.b and wide-metal spacing scripts, which `layout/README.md` describes |
 | `make doc/core_layout.png` | draws the picture above |
 
-`signoff run signoff/core.toml` runs the kit's DRC deck, matches Magic's extraction with netgen, and holds the extracted core to the wide-range pole. `signoff/cuatro_biquad.toml` simulates the same extracted core in every bench.
+`signoff run signoff/core.toml` runs the kit's DRC deck, matches Magic's extraction with netgen, and holds the extracted core to the wide-range pole. `signoff/cuatro_biquad.toml` and `signoff/crossings.toml` simulate the same extracted core in every bench. The extraction is capacitance only: the wiring's resistance is not in any simulated netlist.
 
 ## Use
 
@@ -125,6 +128,7 @@ The core measures 269.0 um by 246.6 um, an area of 66,333 um2 as signoff prints 
 | `make test` | runs what CI runs: the unit tests, the own layout rules, the kit's LVS deck, `signoff run` on the core, filter and crossing configurations, and the pending list |
 | `make records JOBS=3` | runs the model bench at three corners, the distortion sweep, the enable-edge bench and the mismatch samples, and writes "Burst records and dynamic range" and the datasheet's plots, outside CI |
 | `make mismatch JOBS=2` | runs the ac bench's 30 fixed-seed samples at slow and fast for the rows of `records/mismatch.toml`, outside CI |
+| `make nodeset` | writes `benches/operating_point.inc` and `benches/operating_point_blocks.inc`, the starting point of the ac, fref_loop and noise decks, from a direct operating point at the slow corner; run it after a change of the cells |
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `make` and `make test` install the Python packages of `requirements.txt` in a venv under `build/` themselves, and the layout scripts run in the kit's Python, `$PYTHON_EXE`. `.ci/run` checks for the tools and calls `make test`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 
