@@ -36,15 +36,16 @@ foreach wide 1 0
 
   * Every part starts on the grid of one sweep at 200 points a decade from 10 kHz, so the
   * figures come from the frequencies of a whole sweep. The parts hold a pole from 4 to
-  * 14 MHz wide and from 1 to 4.4 MHz narrow, and measure/ac.py fails outside them.
+  * 14 MHz wide and from 1.5 to 8.7 MHz narrow, and measure/ac.py fails outside them. The narrow peak
+  * part reaches 14 MHz so that a narrow pole pushed to the wide range still reads as a figure.
   if $wide = 1
     set gain = ( 398.1072k 1.4126meg )
     set peak = ( 1.995262meg 31.6228meg )
     set stop = ( 39.81072meg 316.228meg )
   else
     set gain = ( 100k 495.46k )
-    set peak = ( 501.1872k 7.94329meg )
-    set stop = ( 10meg 316.228meg )
+    set peak = ( 501.1872k 14.12538meg )
+    set stop = ( 14.28894meg 316.228meg )
   end
   ac dec 200 $gain[1] $gain[2]
   let lp = i(vlp)/signal

@@ -22,7 +22,7 @@ def enable(time, fall=None):
 # the parts that benches/ac.inc sweeps, as spans of the grid at 200 points a decade from 10 kHz
 AC_PARTS = {
     "wide": {"gain": (320, 430), "peak": (460, 700), "stop": (720, 900)},
-    "narrow": {"gain": (200, 339), "peak": (340, 580), "stop": (600, 900)},
+    "narrow": {"gain": (200, 339), "peak": (340, 630), "stop": (631, 900)},
 }
 
 
