@@ -171,7 +171,7 @@ Crossing loss put on the cascodes
 
 Cause. The crossing document first read the wide pole's loss at ss_hot_low as the ib cascodes leaving saturation, from the one-CFTA bench at the same conditions. A shorter pcas drop that put the cascodes back in saturation left the pole at 5.93 MHz. The loss follows the pairs, whose output conductance loads their loads at 1.08 V.
 
-Fix. The crossing document and the pending list now give the pairs' drain margin as the cause, and "Pole when hot at low supply" records the attempts, of which wider upper self-cascode devices bring the case inside its window. That change is not adopted yet.
+Fix. The crossing document and the pending list gave the pairs' drain margin as the cause, and "Pole when hot at low supply" records the attempts. The change adopted in the end is the low-voltage cascode loads, whose lower Vsg lifts the pair's drain, and the crossing run of ``signoff run signoff/crossings.toml`` on commit cf632f9 reads the wide pole at 6.36 MHz at ss_hot_low, inside the window less 3%.
 
 Load cascodes on the Ib cascodes' line ran their lower devices in the linear region
 ----------------------------------------------------------------------------------

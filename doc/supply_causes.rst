@@ -126,3 +126,10 @@ Temperature
 -----------
 
 Over 0 to 85 C with the PTAT reference the same scratch decks read -3.3% to -6.8% wide and -0.4% to -2.1% narrow at the three processes and supplies, the largest at ss and 1.08 V, where the pairs leave saturation when hot.
+
+The structure as built
+----------------------
+
+The pair loads and every copy of them became low-voltage cascode mirrors on the line pcasl, which removes the copies' part. The pole_supply bench of ``signoff run signoff/cuatro_biquad.toml`` on commit cf632f9 reads the ratio between 1.32 and 1.08 V at 1.083, 1.092 and 1.076 wide and 1.043, 1.049 and 1.043 narrow at typical, slow and fast, against the 1.03 of the plan. What remains is the pair's output conductance, and "Pole over supply" among the attempts gives the analysis.
+
+The temperature term reads from the crossing run of ``signoff run signoff/crossings.toml`` on the same commit and the sign-off run. At ss and 1.08 V the wide pole moves from 6.50 MHz at 0 C to 6.36 MHz at 85 C (2.2%) and the narrow pole from 1.658 to 1.623 MHz (2.1%). At ff and 1.32 V the wide pole moves from 9.00 MHz at 0 C to 8.83 MHz at 85 C (1.9%) and the narrow from 2.108 to 2.094 MHz (0.7%). These lie inside the plan's 3%. The other pairings of process and supply were not run at both temperatures.

@@ -43,3 +43,29 @@ def test_a_missing_or_garbled_part_fails(tmp_path):
     paths[1].write_text((CASES / "wrdata_garbled.txt").read_text())
     with pytest.raises(MeasureError, match="not all numbers"):
         sweeps.join(paths, ["lp"])
+
+
+def test_parts_on_one_grid_join_at_their_joint(tmp_path):
+    grid = np.logspace(4, 7, 61)
+    paths = []
+    for number, part in enumerate((grid[:30], grid[30:])):
+        path = tmp_path / f"part{number}.txt"
+        write_wrdata(path, "frequency", part, {"lp": 1 / (1 + 1j * part / 1e6)})
+        paths.append(path)
+    sweep = sweeps.join(paths, ["lp"])
+    joined = sweep.holding(1e5, 5e6)
+    assert len(joined["frequency"]) == 61 - np.searchsorted(grid, 1e4)
+    assert joined["frequency"][0] == pytest.approx(1e4)
+    assert joined["frequency"][-1] == pytest.approx(1e7)
+
+
+def test_parts_with_a_missing_point_do_not_join(tmp_path):
+    grid = np.logspace(4, 7, 61)
+    paths = []
+    for number, part in enumerate((grid[:30], grid[31:])):
+        path = tmp_path / f"part{number}.txt"
+        write_wrdata(path, "frequency", part, {"lp": 1 / (1 + 1j * part / 1e6)})
+        paths.append(path)
+    sweep = sweeps.join(paths, ["lp"])
+    with pytest.raises(MeasureError, match="no sweep reaches"):
+        sweep.holding(1e5, 5e6)

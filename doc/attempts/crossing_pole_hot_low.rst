@@ -28,3 +28,5 @@ The crossing ss_hot_low (ss devices, worst-case passives, 1.08 V, 85 C) puts the
      - not yet, see below
 
 Attempt 3 goes at the cause and meets the case with margin at both ends. It changes the drawn core and the output copies, so it moves every figure that the documents give. It has not been through the mismatch rows, the burst, distortion, supply, disabled, fref loop, noise and model benches, the other six crossing cases, or a whole ``signoff run``. It is therefore not adopted in this revision, and the case stays in the pending list with its best figure, 6.175 MHz from attempt 3, as the change to carry through the full sign-off next.
+
+The case was closed by a fourth change, made for the pole over supply: the pair loads and their copies became low-voltage cascode mirrors whose lower devices run near weak inversion, which lifts d1 and the pair's drain margin at ss_hot_low above 50 mV. ``signoff run signoff/crossings.toml`` on commit cf632f9, now part of CI, reads the wide pole at 6.36 MHz there, against 6.18 MHz, the window less 3%.

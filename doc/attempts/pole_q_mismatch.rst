@@ -35,3 +35,8 @@ Analysis
 Over the locked corners and the source rows, the extracted core's pole spans a ratio of 1.51 wide (6.26 to 9.46 MHz) and 1.47 narrow (1.57 to 2.30 MHz) in ``signoff run signoff/cuatro_biquad.toml`` on commit ab68bee. Each window spans 1.67. The 30 samples reach about 2.3 sigma on either side, so the rows can hold at every corner only if 4.6 sigma fits into the ratio that is left, which needs a sigma under 2.1% wide and 2.8% narrow. The samples at typical give 3.5% and 6.6%.
 
 The Matching document splits the pole's variance. Half of it is the vbn diode, which all three tails and Ib lines copy, and a third the follower mirrors xdn and xzn of the three CFTAs. Attempt 3 shows that the diode cannot simply be made longer, and at unchanged length a larger diode needs a larger line current. A four times lower variance needs four times the gate area in the diode, the follower mirrors and the tails together, at the same current. That lowers the follower's dn node pole from 173 MHz to about 45 MHz wide, which lifts Q over its limit, as the LP gain's attempts 2 and 3 showed for the mirrors of the first cut. A narrower spread over the corners needs a pole that follows the MIM corner, for instance a trimmed reference, which the specification does not provide for. The rows therefore stay open with their best figures in the pending list.
+
+On the current design
+---------------------
+
+The current lines, the shared tail diode, the low-voltage cascode loads and the ideal reference sink changed every figure above. ``make mismatch``, which runs ``signoff sim records/mismatch.toml ac --corner slow,fast`` on the extracted core, on commit d3e8b7c reads a wide pole of 6.19 to 9.05 MHz, a narrow pole of 1.523 to 2.200 MHz, a wide Q of 0.934 to 1.175 and a narrow Q of 0.872 to 1.060 over the 60 samples at slow and fast. Every sample lies inside its window, so the rows lp_pole_wide_mismatch_corners, lp_pole_narrow_mismatch_corners, bp_q_wide_mismatch_corners and bp_q_narrow_mismatch_corners of that configuration are met. The narrowest margins are the narrow pole's 1.5% at slow and the narrow Q's 2.6% at slow. These rows run outside CI.

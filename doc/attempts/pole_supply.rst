@@ -32,4 +32,6 @@ Every attempt below was judged in scratch runs of plain ngspice on copies of the
 Analysis
 --------
 
-The pair runs in weak inversion at a Vdsat of about 0.13 V at 85 C, and its Early voltage is under 1 V at any length the cell can afford, so its output conductance is 15 to 25% of the load's conductance however the load is sized. That share moves with the pair's Vds, and the pair's drain sits a load Vsg below vdd. Only a cascode over the pair takes vdd out of its Vds. At ss, 85 C, 1.08 V the tail node sits at 0.35 V and the load diode holds d1 near 0.63 V, which leaves 0.28 V for the pair and a cascode, where each needs its Vdsat and 50 mV, about 0.34 V together. A cascode therefore needs about 60 mV more than the supply gives there, and the rows stay in the pending list with the figures of the adopted structure.
+The pair runs in weak inversion at a Vdsat of about 0.13 V at 85 C, and its Early voltage is under 1 V at any length the cell can afford, so its output conductance is 15 to 25% of the load's conductance however the load is sized. That share moves with the pair's Vds, and the pair's drain sits a load Vsg below vdd. Only a cascode over the pair takes vdd out of its Vds. At ss, 85 C, 1.08 V the tail node sits at 0.35 V and the load diode holds d1 near 0.63 V, which leaves 0.28 V for the pair and a cascode, where each needs its Vdsat and 50 mV, about 0.34 V together. A cascode therefore needs about 60 mV more than the supply gives there, and the rows stay in the pending list.
+
+The design as it stands is attempt 1 with the cascodes on their own line pcasl and the tail line of the current-line structure. ``signoff run signoff/cuatro_biquad.toml`` on commit cf632f9 reads the ratio at 1.083, 1.092 and 1.076 wide and 1.043, 1.049 and 1.043 narrow at typical, slow and fast, on the extracted core.
