@@ -1,7 +1,7 @@
 cuatro-biquad datasheet
 =======================
 
-cuatro-biquad is a current-mode baseband channel filter for the receive path of a duty-cycled radio, on IHP SG13G2 sg13_lv devices at 1.2 V. Three identical CFTAs and two grounded MIM capacitors form the single-input five-output universal biquad of "A new current tunable current input current output biquad using CFTAs". One input current gives low-pass, band-pass, inverted band-pass, high-pass, band-reject and all-pass output currents at once. The wide range puts the low-pass pole near 7.7 MHz and the narrow range near 1.9 MHz, both at a Q near 1. The filter is enabled for each burst and settles within a microsecond of the enable edge in the wide range.
+cuatro-biquad is a current-mode baseband channel filter for the receive path of a duty-cycled radio, on IHP SG13G2 sg13_lv devices at 1.2 V. Three identical CFTAs and two grounded MIM capacitors form the single-input five-output universal biquad of "A new current tunable current input current output biquad using CFTAs". One input current gives low-pass, band-pass, inverted band-pass, high-pass, band-reject and all-pass output currents at once. The wide range puts the low-pass pole near 7.6 MHz and the narrow range near 1.8 MHz, both at a Q near 1. The filter is enabled for each burst and settles within a microsecond of the enable edge in the wide range.
 
 Use
 ---
@@ -60,9 +60,9 @@ Every figure below names its source. Extracted means the drawn core's Magic extr
    * - Run
      - Command
      - Commit
-   * - sign-off run
-     - ``signoff run signoff/cuatro_biquad.toml``
-     - cf632f9
+   * - CI run
+     - ``signoff run signoff/cuatro_biquad.toml`` inside ``.ci/run`` on a clean clone
+     - 5a34184
    * - crossing run
      - ``signoff run signoff/crossings.toml``
      - cf632f9
@@ -83,46 +83,34 @@ Ranges
      - Narrow
      - Source
    * - LP pole (BP peak)
-     - 7.70 MHz
-     - 1.88 MHz
-     - extracted, sign-off run
-   * - same, model
-     - 7.69 MHz
-     - 1.88 MHz
-     - model, record runs
+     - 7.60 MHz
+     - 1.84 MHz
+     - extracted, CI run
    * - BP Q
-     - 1.01
-     - 0.95
-     - extracted, sign-off run
-   * - same, model
-     - 1.03
-     - 0.96
-     - model, record runs
+     - 1.04
+     - 0.97
+     - extracted, CI run
    * - LP gain at a tenth of the pole
-     - -0.04 dB
-     - 0.00 dB
-     - extracted, sign-off run
-   * - same, model
      - 0.01 dB
-     - 0.01 dB
-     - model, record runs
+     - 0.02 dB
+     - extracted, CI run
    * - full-scale input
      - 10 uA
      - 2.5 uA
      - specification
    * - power, vdd and vddb together
-     - 0.853 mW
-     - 0.241 mW
-     - extracted, sign-off run
+     - 0.916 mW
+     - 0.275 mW
+     - extracted, CI run
 
-The wide range raises every CFTA bias current fivefold and moves the pole by 4.09 times at typical. response.png shows the LP, BP and HP magnitude of both ranges at the three corners, the extracted core in solid lines and the model dashed, from the model bench of the record runs. The model leaves out the paths that set the LP stop band floor near -40 dB above about 30 MHz.
+The wide range raises every CFTA bias current about fivefold and moves the pole by 4.12 times at typical (extracted, CI run). The model bench of the same run puts the wide pole within 0.44% of the extracted core's at typical. response.png, from the record runs on commit 7c7ac4c, shows the LP, BP and HP magnitude of both ranges at the three corners, the extracted core in solid lines and the model dashed. The model leaves out the paths that set the LP stop band floor near -40 dB above about 30 MHz.
 
 .. image:: response.png
 
 Enable, wake-up and power-down
 ------------------------------
 
-With en low, every branch of the bias distributor is open and every node of the CFTAs is parked: the PMOS gate lines and pair loads at vdd, the follower gate line, z and f at vss, the NMOS cascode line low and the PMOS cascode line high. No output cascode conducts, and an input current still present flows from f to vss. The distributor, the buffer and the parked CFTAs draw 0.63 uA at the fast corner (extracted, sign-off run). The six outputs together take 0.22 uA while each is held at 0.6 V with a 10 uA input (fast, extracted, sign-off run).
+With en low, every branch of the bias distributor is open and every node of the CFTAs is parked: the PMOS gate lines and pair loads at vdd, the follower gate line, z and f at vss, the NMOS cascode line low and the PMOS cascode line high. No output cascode conducts, and an input current still present flows from f to vss. The distributor, the buffer and the parked CFTAs draw 0.83 uA at the fast corner (extracted, CI run). The six outputs together take 0.19 uA while each is held at 0.6 V with a 10 uA input (fast, extracted, CI run).
 
 After the enable edge the distributor's currents settle first, and then the filter's nodes. The wake-up is the time from the enable edge until the LP output stays within 1% of its final value, with a DC input of full scale present.
 
@@ -134,21 +122,21 @@ After the enable edge the distributor's currents settle first, and then the filt
      - Narrow
      - Source
    * - bias start, typical and slow
-     - 96 ns, 164 ns
-     - 285 ns, 508 ns
-     - extracted, sign-off run
+     - 307 ns, 341 ns
+     - 353 ns, 646 ns
+     - extracted, CI run
    * - wake-up, typical and slow
-     - 0.26 us, 0.36 us
-     - 1.04 us, 1.41 us
-     - extracted, sign-off run
+     - 0.29 us, 0.42 us
+     - 1.12 us, 1.50 us
+     - extracted, CI run
    * - wake-up, typical and slow
      - 0.30 us, 0.37 us
      - 0.99 us, 1.30 us
      - model, record runs
    * - wake-up with 10 pF on fref, slow
-     - 0.37 us
-     - 1.41 us
-     - extracted, sign-off run
+     - 0.42 us
+     - 1.50 us
+     - extracted, CI run
 
 .. image:: wakeup.png
 
@@ -190,83 +178,83 @@ The table gives the specification's rows. The mismatch rows use 30 fixed-seed sa
      - Source
    * - lp_pole_wide
      - 6.0 to 10.0 MHz
-     - 7.70 MHz
-     - 6.36 MHz slow, 9.34 MHz fast
-     - extracted, sign-off run
+     - 7.60 MHz
+     - 6.50 MHz slow, 8.83 MHz fast
+     - extracted, CI run
    * - lp_pole_narrow
      - 1.5 to 2.5 MHz
-     - 1.88 MHz
-     - 1.59 MHz slow, 2.27 MHz fast
-     - extracted, sign-off run
+     - 1.84 MHz
+     - 1.66 MHz slow, 2.09 MHz fast
+     - extracted, CI run
    * - bp_q_wide, bp_q_narrow
      - 0.85 to 1.2
-     - 1.01, 0.95
-     - 1.11 fast, 0.93 slow
-     - extracted, sign-off run
+     - 1.04, 0.97
+     - 1.14 fast, 0.94 slow
+     - extracted, CI run
    * - lp_gain_wide, lp_gain_narrow
      - within 1 dB
-     - -0.04 dB, 0.00 dB
-     - -0.05 dB slow
-     - extracted, sign-off run
+     - 0.01 dB, 0.02 dB
+     - 0.01 dB
+     - extracted, CI run
    * - lp_gain_wide_mismatch, lp_gain_narrow_mismatch
      - within 1 dB
      -
-     - -0.29 to 0.25 dB, -0.52 to 0.57 dB
-     - extracted, sign-off run
+     - -0.24 to 0.27 dB, -0.44 to 0.50 dB
+     - extracted, CI run
    * - function_tt, function: selectivity after enable
      - at least 18 dB
-     - 25.3 dB
-     - 22.3 dB fast
-     - extracted, sign-off run
+     - 25.9 dB
+     - 23.7 dB fast
+     - extracted, CI run
    * - lp_thd, 10 uA at 1 MHz, wide
      - at most 1%
-     - 0.43%
-     - 0.69% slow
-     - extracted, sign-off run
+     - 0.50%
+     - 0.74% slow
+     - extracted, CI run
    * - wakeup_wide, wakeup_narrow
      - 1 us, 3 us
-     - 0.26 us, 1.04 us
-     - 0.36 us, 1.41 us slow
-     - extracted, sign-off run
+     - 0.29 us, 1.12 us
+     - 0.42 us, 1.50 us slow
+     - extracted, CI run
    * - bias_start_wide, bias_start_narrow
      - 500 ns, 1500 ns
-     - 96 ns, 285 ns
-     - 164 ns, 508 ns slow
-     - extracted, sign-off run
+     - 307 ns, 353 ns
+     - 341 ns, 646 ns slow
+     - extracted, CI run
    * - buffer_pm
      - at least 45 degrees
-     - 81.9 degrees
-     - 81.3 degrees fast
-     - extracted, sign-off run
+     - 82.0 degrees
+     - 81.4 degrees fast
+     - extracted, CI run
    * - power_wide, power_narrow
      - 1.2 mW, 0.4 mW
-     - 0.853 mW, 0.241 mW
+     - 0.916 mW, 0.275 mW
      - typical only
-     - extracted, sign-off run
+     - extracted, CI run
    * - idd_off
      - at most 1 uA at fast
      -
-     - 0.63 uA
-     - extracted, sign-off run
+     - 0.83 uA
+     - extracted, CI run
    * - model_agreement, wide pole
      - within 5%
-     - 0.13%
-     - 0.23% fast
-     - model against extracted, record runs
+     - 0.44%
+     - 0.60% fast
+     - model against extracted, CI run
    * - noise (stretch), input-referred at 800 kHz, wide
      - at most 30 pA/rtHz
-     - 15.2 pA/rtHz
-     - 17.0 pA/rtHz fast
-     - extracted, sign-off run, estimate from .noise
+     - 15.5 pA/rtHz
+     - 17.1 pA/rtHz fast
+     - extracted, CI run, estimate from .noise
    * - pole_ratio (stretch)
      - 3.6 to 4.4
-     - 4.09
-     - 4.00 to 4.11
-     - extracted, sign-off run
+     - 4.12
+     - 3.92 to 4.22
+     - extracted, CI run
 
-The noise figure is an estimate from ngspice's .noise analysis of the transistor filter, with the source's 1 MOhm and the next stage's loads noiseless. The model's own sum of its blocks' noise gives 10.9 pA/rtHz at typical, since it leaves out the correlation through the shared bias lines.
+The noise figure is an estimate from ngspice's .noise analysis of the transistor filter, with the source's 1 MOhm and the next stage's loads noiseless. The model's own sum of its blocks' noise gave 10.9 pA/rtHz at typical in the record runs, since it leaves out the correlation through the shared bias lines.
 
-The project's own rows hold the pole and Q with up to 0.5 pF at iin, the wake-up with 10 pF on fref, the LP stop band under -35 dB from ten times the pole to 300 MHz, the LP offset without input (0.080 uA wide, 0.078 uA narrow), and the saturation margins of the one-CFTA bench (schematic). The README's results list them with their figures.
+The project's own rows hold the pole and Q with up to 0.5 pF at iin, the wake-up with 10 pF on fref, the LP stop band under -35 dB from ten times the pole to 300 MHz, the LP offset without input (0.167 uA wide at fast, 0.072 uA narrow at slow), and the saturation margins of the one-CFTA bench (schematic). The README's results list them with their figures.
 
 Linearity and dynamic range
 ---------------------------
@@ -283,34 +271,34 @@ Spread under mismatch
 
    * - Figure, 30 samples at typical
      - Mean
-     - Sigma
+     - Sigma over mean
      - Range
    * - pole wide
-     - 7.62 MHz
-     - 0.26 MHz
-     - 6.91 to 8.11 MHz
+     - 7.57 MHz
+     - 1.94%
+     - 7.28 to 7.82 MHz
    * - pole narrow
-     - 1.85 MHz
-     - 0.12 MHz
-     - 1.56 to 2.05 MHz
+     - 1.83 MHz
+     - 3.58%
+     - 1.71 to 1.96 MHz
    * - Q wide
-     - 1.01
-     - 0.033
-     - 0.96 to 1.10
+     - 1.04
+     - 2.37%
+     - 0.99 to 1.08
    * - Q narrow
-     - 0.95
-     - 0.057
-     - 0.86 to 1.11
+     - 0.97
+     - 3.79%
+     - 0.90 to 1.03
    * - LP gain wide
-     - -0.03 dB
-     - 0.13 dB
-     - -0.29 to 0.25 dB
+     -
+     -
+     - -0.24 to 0.27 dB
    * - LP gain narrow
-     - 0.01 dB
-     - 0.26 dB
-     - -0.52 to 0.57 dB
+     -
+     -
+     - -0.44 to 0.50 dB
 
-These come from the ac bench's samples of the record runs on the extracted core, and they equal those of the sign-off run. At the slow corner the same seeds put the wide pole down to 5.64 MHz, the narrow pole to 1.30 MHz and the narrow Q to 0.827, outside their windows ("Pole and Q under mismatch"). The LP offset under mismatch reaches 4.03 uA wide and 1.42 uA narrow, against stretch limits of 0.5 and 0.125 uA.
+These come from the ac bench's samples of the CI run on the extracted core, with the sigma as a share of the mean. The bench's reference sink is ideal, so the samples hold the filter's own spread only. ``make mismatch`` on commit d3e8b7c draws the same samples at slow and fast, where the 60 samples lie between 6.19 and 9.05 MHz wide and 1.523 and 2.200 MHz narrow, with Q from 0.934 to 1.175 wide and 0.872 to 1.060 narrow, all inside their windows. The LP offset under mismatch reaches 4.87 uA wide and 1.63 uA narrow, against stretch limits of 0.5 and 0.125 uA. spread.png shows the samples of the record runs on commit 7c7ac4c and was not drawn again.
 
 .. image:: spread.png
 
@@ -324,4 +312,4 @@ The drawn core measures 309.9 um by 262.1 um, 81,215 um² (core.area_um2 of ``si
 Open items
 ----------
 
-signoff/pending lists every figure not met. Besides the slow crossing and the mismatch figures above, a source of 2 pF at iin lifts the wide pole to 8.37 MHz and Q to 1.33 at typical, which is why the pin table allows 0.5 pF.
+signoff/pending lists every figure not met. The pole moves 7.6 to 9.2% wide and 4.3 to 4.9% narrow from 1.08 to 1.32 V, against a budget of 3%, the narrow pole's sigma under mismatch is 3.58% against 2.5%, and at ss, 85 C, 1.08 V the copies' cascodes keep only a few mV over saturation. A source of 2 pF at iin lifts the wide pole and Q over their windows, which is why the pin table allows 0.5 pF. The wiring's resistance is not accounted yet, and the narrow range's THD has no row.

@@ -175,7 +175,7 @@ The restructured signal path was reviewed by a reviewer who had no part in it an
 Review of the drawn core and the whole operating range
 ------------------------------------------------------
 
-The drawn core was reviewed with scratch runs of its extraction across the supply, temperature, process and mismatch, and the plan's section on the whole operating range was written from it. The rows below give each finding that this revision answers, with the row or run that covers it now. Figures are from the runs on commit 673f8e7 that the README records, with the core extracted, unless the row names another run.
+The drawn core was reviewed with scratch runs of its extraction across the supply, temperature, process and mismatch, and the plan's section on the whole operating range was written from it. The rows below give each finding that this revision answers, with the row or run that covers it now. Figures are from the CI run on commit 5a34184 that the README records, with the core extracted, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ The drawn core was reviewed with scratch runs of its extraction across the suppl
      - tests of measure/wakeup.py, pending item narrow_thd.
    * - The bench's reference sink took mismatch draws, about 1.7% on iref (finding 34).
      - minor
-     - The sink is an ideal current source, and a row holds the iref pin 0.2 V above ground, what a cascoded NMOS sink needs. The pole follows iref by 0.85% per percent wide and 0.97% narrow (``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at iref=9e-6,11e-6`` on commit 673f8e7), which the datasheet gives.
+     - The sink is an ideal current source that fades within the last 50 mV above vss, and a row holds the iref pin 0.2 V above ground, what a cascoded NMOS sink needs. The pole follows iref by 0.85% per percent wide and 0.97% narrow (``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at iref=9e-6,11e-6`` on commit 673f8e7), which the datasheet gives.
      - row iref_headroom at slow and at ss_hot_low.
 
 Review of the current lines and the load cascodes

@@ -214,3 +214,17 @@ The disabled current rose to 0.96 uA at fast
 Cause. The new line pcasl is parked high while disabled, like pcas, and the NMOS sinks of both lines then hold 1.32 V with their gates parked low. At ff and 85 C they leaked about 130 nA, and ``signoff sim signoff/cuatro_biquad.toml ac startup supply --corner tt,slow,fast --samples 0`` read idd_off at 0.956 uA against the 1 uA limit.
 
 Fix. A switch at the foot of each line's sinks opens while disabled. An operating point of the disabled filter at fast then drew 0.82 uA.
+
+The ideal reference sink pulled the parked pin under vss
+--------------------------------------------------------
+
+Cause. The first ideal sink drew {iref} at any voltage, so while the filter was disabled it pulled the parked iref pin to about -12 mV through the parking device. In the crossing run of ``signoff run signoff/crossings.toml`` on commit cf632f9 the start-up transient at ss_cold_high then stopped at 73 ns, before the enable edge, with a timestep of 1.25e-21 s.
+
+Fix. The sink's current fades within the last 50 mV above vss, as a real sink's does, and leaves the enabled state unchanged. ``signoff sim signoff/crossings.toml startup --corner ss_cold_high`` then read 326 ns wide and 586 ns narrow.
+
+Planted faults read as errors in the shortened ac sweep
+-------------------------------------------------------
+
+Cause. The shortened ac deck sweeps each range in three parts, and a figure had to come from one part. The fault tail_range_switch_missing moves the narrow pole near 7.6 MHz, past the narrow peak part that ended at 7.9 MHz, and the fault xp1_sink_short moves it to 1.24 to 1.58 MHz, whose stop band from ten times the pole started under the stop part. In the CI run on commit d3e8b7c and then 5a34184 each fault's row gave no value at some corners instead of a failing one, so the fault check did not count them as caught.
+
+Fix. The narrow peak part reaches 14 MHz, and parts that follow each other on one grid join into one sweep, so the stop band may start in the peak part. Both faults then read as failing figures at every corner: 6.75 to 7.63 MHz narrow and 1.54 to 1.59 dB of wide LP gain.

@@ -105,7 +105,7 @@ The one-CFTA bench holds every listed signal device at least 50 mV over its satu
 Disabled state
 --------------
 
-en low opens every branch of the distributor. Inside each CFTA local inverters drive PMOS devices that park pbias, d1 and d2 at vdd, so every PMOS source and copy is off, and NMOS devices park the line diode, cg, z and f at vss. The core parks the shared tail diode at vss. vbnc is parked low and pcas and pcasl high, so every output cascode is off and the six outputs take at most 1 uA together when a next stage holds them at 0.6 V. An input current still present flows through xparkf to vss. The start-up device of the vbnc replica sits in a branch that the distributor opens, and its gate vbn is parked low. The distributor, the buffer and the parked CFTAs draw 0.63 uA together at the fast corner, the supply bench's idd_off, in the signoff run recorded in the README.
+en low opens every branch of the distributor. Inside each CFTA local inverters drive PMOS devices that park pbias, d1 and d2 at vdd, so every PMOS source and copy is off, and NMOS devices park the line diode, cg, z and f at vss. The core parks the shared tail diode at vss. vbnc is parked low and pcas and pcasl high, so every output cascode is off and the six outputs take at most 1 uA together when a next stage holds them at 0.6 V. An input current still present flows through xparkf to vss. The start-up device of the vbnc replica sits in a branch that the distributor opens, and its gate vbn is parked low. The distributor, the buffer and the parked CFTAs draw 0.83 uA together at the fast corner, the supply bench's idd_off, in the CI run recorded in the README.
 
 fref and the capacitors
 -----------------------
@@ -148,4 +148,4 @@ Every internal node of the loops keeps its pole at least fifteen times above the
      - 1980
      - 651
 
-The lowest node is the pair load d1, 14.6 times the wide pole of 7.67 MHz and 26 times the narrow pole of 1.88 MHz of the extracted core at typical in the signoff run that the README records. Q is therefore centred with this lag, by C2/C1 of 5/8, and not by keeping every node 40 times above the pole. The ac rows hold Q at every corner, with 0.5 pF at iin and under mismatch.
+The lowest node is the pair load d1, 14.7 times the wide pole of 7.60 MHz and 26.5 times the narrow pole of 1.84 MHz of the extracted core at typical in the CI run that the README records. Q is therefore centred with this lag, by C2/C1 of 5/8, and not by keeping every node 40 times above the pole. The ac rows hold Q at every corner, with 0.5 pF at iin and under mismatch.

@@ -3,7 +3,7 @@ Pole spread under mismatch
 
 The own rows lp_pole_wide_sigma and lp_pole_narrow_sigma hold the pole's sigma over mean, over the 30 fixed-seed samples at typical, to at most 2.5%, the plan's budget that leaves the corners, the crossings and about 2.8 sigma each side inside the windows. On commit d15b6a5 the pole's sigma was 3.3% wide and 5.9% narrow, and a third to a half of it came from the one vbn diode of 4 um² that set every tail.
 
-The first two attempts were judged on the schematic with ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --schematic`` in a working copy of the current lines, with the self-cascode loads of commit d15b6a5. The third is the design as it stands, in ``signoff run signoff/cuatro_biquad.toml`` on commit 673f8e7 with the core extracted. In all three the bench's reference sink is ideal, so it takes no draws.
+The first two attempts were judged on the schematic with ``signoff sim signoff/cuatro_biquad.toml ac --corner tt --schematic`` in a working copy of the current lines, with the self-cascode loads of commit d15b6a5. The third is the design as it stands, in ``signoff run signoff/cuatro_biquad.toml`` inside ``.ci/run`` on a clean clone of commit 5a34184, with the core extracted. In all three the bench's reference sink is ideal, so it takes no draws.
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +22,10 @@ The first two attempts were judged on the schematic with ``signoff sim signoff/c
      - no, no gain within the 13% uncertainty of a 30-sample sigma
    * - 3
      - attempt 1 with the low-voltage cascode loads on pcasl and the tail line at 4.67 times narrow in the wide range
-     - 1.90% and 3.52%
+     - 1.94% and 3.58%
      - yes
 
-The wide row is met. The narrow row stays in the pending list with 3.52%.
+The wide row is met. The narrow row stays in the pending list with 3.58%.
 
 Analysis
 --------

@@ -1,6 +1,6 @@
 # cuatro-biquad
 
-cuatro-biquad is a current-mode baseband channel filter for the receive path of a duty-cycled radio, on IHP SG13G2 sg13_lv devices at 1.2 V. It is the single-input five-output universal biquad of "A new current tunable current input current output biquad using CFTAs" (Section 2), built from three identical current follower transconductance amplifiers (CFTAs) and two grounded MIM capacitors. The low-pass pole sits near 7.7 MHz in the wide range and 1.9 MHz in the narrow range, at a Q near 1, and the filter settles within a microsecond of enable.
+cuatro-biquad is a current-mode baseband channel filter for the receive path of a duty-cycled radio, on IHP SG13G2 sg13_lv devices at 1.2 V. It is the single-input five-output universal biquad of "A new current tunable current input current output biquad using CFTAs" (Section 2), built from three identical current follower transconductance amplifiers (CFTAs) and two grounded MIM capacitors. The low-pass pole sits near 7.6 MHz in the wide range and 1.8 MHz in the narrow range, at a Q near 1, and the filter settles within a microsecond of enable.
 
 The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds over temperature. The bias distributor brings every bias to the CFTAs as a current into a diode beside its copies, and the tails of the two integrating CFTAs share one diode, so a diode error moves both transconductances together and leaves Q. The pair loads and their copies are low-voltage cascode mirrors, which keep every copy's ratio when the supply moves. The wide range raises every bias current of the CFTAs about fivefold, which moves the pole about fourfold and keeps Q. While disabled, every branch of the distributor is cut by a series switch and every node of the CFTAs is parked, so each wake-up starts from the same state. "Signal path and CFTA structure" in doc/ describes the signal path and the CFTA as built, and "Pole over supply and temperature" the causes of the pole's supply and temperature terms.
 
@@ -43,51 +43,57 @@ The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds ov
 
 ## Results
 
-The figures below come from `signoff run signoff/cuatro_biquad.toml` on commit ab68bee, whose verdict was SIGNOFF OPEN, with only model_agreement open. The core is simulated extracted, and bias and fref_buffer as schematics, since neither is drawn. The one-CFTA bench of the saturation and gm/Id rows stays schematic. signoff's table marks every row as judged on the schematic, while each run's cells.spice holds the core's extracted netlist beside the schematics of bias and fref_buffer. The mismatch rows run 30 fixed-seed samples at the typical corner, and every other row runs at the three corners.
+The figures below come from `signoff run signoff/cuatro_biquad.toml` inside `.ci/run` on a clean clone of commit 5a34184, whose circuits and benches are those of the final revision. The core is simulated extracted, with capacitance only, and bias and fref_buffer as schematics, since neither is drawn. The one-CFTA bench of the saturation and gm/Id rows stays schematic. signoff's table marks every row as judged on the schematic, while each run's cells.spice holds the core's extracted netlist beside the schematics of bias and fref_buffer. The mismatch rows run 30 fixed-seed samples at the typical corner with an ideal reference sink, and every other row runs at the three corners. Every row of the specification is met.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt, function: LP selectivity after enable | at least 18 dB | 25.3 dB | 22.3 dB at fast | met |
-| lp_pole_wide | 6.0 to 10.0 MHz | 7.70 MHz | 6.36 MHz at slow, 9.34 MHz at fast | met |
-| lp_pole_narrow | 1.5 to 2.5 MHz | 1.88 MHz | 1.59 MHz at slow, 2.27 MHz at fast | met |
-| bp_q_wide | 0.85 to 1.2 | 1.01 | 1.11 at fast | met |
-| bp_q_narrow | 0.85 to 1.2 | 0.95 | 0.93 at slow | met |
-| lp_gain_wide, lp_gain_narrow | within 1 dB | -0.04 dB, 0.00 dB | -0.05 dB at slow | met |
-| lp_gain_wide_mismatch | within 1 dB in 30 samples | | -0.29 to 0.25 dB | met |
-| lp_gain_narrow_mismatch | within 1 dB in 30 samples | | -0.52 to 0.57 dB | met |
-| lp_thd | at most 1% | 0.43% | 0.69% at slow | met |
-| wakeup_wide | at most 1 us | 0.26 us | 0.36 us at slow | met |
-| wakeup_narrow | at most 3 us | 1.04 us | 1.41 us at slow | met |
-| bias_start_wide | at most 500 ns | 96 ns | 164 ns at slow | met |
-| bias_start_narrow | at most 1500 ns | 285 ns | 508 ns at slow | met |
-| buffer_pm | at least 45 degrees | 81.9 degrees | 81.3 degrees at fast | met |
-| power_wide | at most 1.2 mW | 0.853 mW | typical only | met |
-| power_narrow | at most 0.4 mW | 0.241 mW | typical only | met |
-| idd_off | at most 1 uA at fast | | 0.63 uA | met |
-| model_agreement | at most 5% | 0.13% | 0.23% at fast | met, in the record runs on 7c7ac4c (see below) |
-| noise (stretch) | at most 30 pA/rtHz | 15.2 pA/rtHz | 17.0 pA/rtHz at fast | met, estimate from .noise |
-| pole_ratio (stretch) | 3.6 to 4.4 | 4.09 | 4.00 to 4.11 | met |
+| function_tt, function: LP selectivity after enable | at least 18 dB | 25.9 dB | 23.7 dB at fast | met |
+| lp_pole_wide | 6.0 to 10.0 MHz | 7.60 MHz | 6.50 MHz at slow, 8.83 MHz at fast | met |
+| lp_pole_narrow | 1.5 to 2.5 MHz | 1.84 MHz | 1.66 MHz at slow, 2.09 MHz at fast | met |
+| bp_q_wide | 0.85 to 1.2 | 1.04 | 1.14 at fast | met |
+| bp_q_narrow | 0.85 to 1.2 | 0.97 | 0.94 at slow | met |
+| lp_gain_wide, lp_gain_narrow | within 1 dB | 0.01 dB, 0.02 dB | 0.01 dB | met |
+| lp_gain_wide_mismatch | within 1 dB in 30 samples | | -0.24 to 0.27 dB | met |
+| lp_gain_narrow_mismatch | within 1 dB in 30 samples | | -0.44 to 0.50 dB | met |
+| lp_thd | at most 1% | 0.50% | 0.74% at slow | met |
+| wakeup_wide | at most 1 us | 0.29 us | 0.42 us at slow | met |
+| wakeup_narrow | at most 3 us | 1.12 us | 1.50 us at slow | met |
+| bias_start_wide | at most 500 ns | 307 ns | 341 ns at slow | met |
+| bias_start_narrow | at most 1500 ns | 353 ns | 646 ns at slow | met |
+| buffer_pm | at least 45 degrees | 82.0 degrees | 81.4 degrees at fast | met |
+| power_wide | at most 1.2 mW | 0.916 mW | typical only | met |
+| power_narrow | at most 0.4 mW | 0.275 mW | typical only | met |
+| idd_off | at most 1 uA at fast | | 0.83 uA | met |
+| model_agreement | at most 5% | 0.44% | 0.60% at fast | met |
+| noise (stretch) | at most 30 pA/rtHz | 15.5 pA/rtHz | 17.1 pA/rtHz at fast | met, estimate from .noise |
+| pole_ratio (stretch) | 3.6 to 4.4 | 4.12 | 3.92 to 4.22 | met |
 
 The project's own rows give these figures in the same run.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| lp_pole_wide_source, lp_pole_narrow_source, with none to 0.5 pF at iin | the pole windows | 6.26 MHz wide and 1.57 MHz narrow at slow | met |
-| bp_q_wide_source, bp_q_narrow_source | 0.85 to 1.2 | 1.14 wide at fast, 0.92 narrow at slow | met |
-| wakeup_wide_fref_load, wakeup_narrow_fref_load, 10 pF on fref | 1 us and 3 us | 0.37 us and 1.41 us at slow | met |
-| lp_stopband_wide, lp_stopband_narrow, from ten times the pole to 300 MHz | at most -35 dB | -36.6 dB wide and -38.9 dB narrow at slow | met |
-| lp_pole_wide_mismatch, lp_pole_narrow_mismatch | the pole windows in 30 samples | 6.91 to 8.11 MHz wide, 1.56 to 2.05 MHz narrow | met |
-| bp_q_wide_mismatch, bp_q_narrow_mismatch | 0.85 to 1.2 in 30 samples | 0.96 to 1.10 wide, 0.86 to 1.11 narrow | met |
-| lp_offset_wide, lp_offset_narrow, with no input | 0.5 uA and 0.125 uA | 0.080 uA at typical, 0.078 uA at fast | met |
-| lp_offset_wide_mismatch, lp_offset_narrow_mismatch (stretch) | 0.5 uA and 0.125 uA in 30 samples | 4.03 uA and 1.42 uA | missed |
-| cfta_margin_wide, cfta_margin_narrow, one CFTA with no input | at least 50 mV over Vdsat | 76.8 mV at slow, 62.4 mV at fast | met |
-| cfta_saturation_wide, cfta_saturation_narrow, at full scale | at least 0 mV | 59.7 mV and 42.1 mV at fast | met |
-| pair_gm_id_wide, pair_gm_id_narrow | at least 20 | 22.8 and 25.6 at fast | met |
-| outputs_off, six outputs held at 0.6 V while disabled | at most 1 uA at fast | 0.22 uA | met |
+| lp_pole_wide_source, lp_pole_narrow_source, with none to 0.5 pF at iin | the pole windows | 6.40 MHz wide and 1.63 MHz narrow at slow | met |
+| bp_q_wide_source, bp_q_narrow_source | 0.85 to 1.2 | 1.17 wide at fast, 0.93 narrow at slow | met |
+| wakeup_wide_fref_load, wakeup_narrow_fref_load, 10 pF on fref | 1 us and 3 us | 0.42 us and 1.50 us at slow | met |
+| lp_stopband_wide, lp_stopband_narrow, from ten times the pole to 300 MHz | at most -35 dB | -38.8 dB wide and -40.3 dB narrow at slow | met |
+| supply_ratio_wide, supply_ratio_narrow, pole at 1.32 V over 1.08 V | at most 1.03 | 1.076 to 1.092 wide, 1.043 to 1.049 narrow | missed, pending |
+| iref_headroom, iref pin above 0.2 V, at slow | at least 0 mV | 257 mV | met |
+| lp_pole_wide_mismatch, lp_pole_narrow_mismatch | the pole windows in 30 samples | 7.28 to 7.82 MHz wide, 1.71 to 1.96 MHz narrow | met |
+| bp_q_wide_mismatch, bp_q_narrow_mismatch | 0.85 to 1.2 in 30 samples | 0.99 to 1.08 wide, 0.90 to 1.03 narrow | met |
+| lp_pole_wide_sigma | at most 2.5% | 1.94% | met |
+| lp_pole_narrow_sigma | at most 2.5% | 3.58% | missed, pending |
+| lp_offset_wide, lp_offset_narrow, with no input | 0.5 uA and 0.125 uA | 0.167 uA wide at fast, 0.072 uA narrow at slow | met |
+| lp_offset_wide_mismatch, lp_offset_narrow_mismatch (stretch) | 0.5 uA and 0.125 uA in 30 samples | 4.87 uA and 1.63 uA | missed |
+| cfta_margin_wide, cfta_margin_narrow, one CFTA with no input | at least 50 mV over Vdsat | 51.3 mV and 59.1 mV at slow | met |
+| cfta_saturation_wide, cfta_saturation_narrow, at full scale | at least 0 mV | 36.9 mV at slow and 40.3 mV at fast | met |
+| pair_gm_id_wide, pair_gm_id_narrow | at least 20 | 23.2 and 25.7 at fast | met |
+| outputs_off, six outputs held at 0.6 V while disabled | at most 1 uA at fast | 0.19 uA | met |
 
-model_agreement was open in that run because the model did not exist yet. `.ci/run` on a clean clone of commit 4c60442, whose circuits are those of ab68bee, ended SIGNOFF PASS on both configurations, with all 41 spec items of the filter met and the three planted faults caught. `make records` on commit 7c7ac4c ran its bench at the three corners with `signoff sim`, and the model's wide pole came within 0.03% to 0.23% of the extracted core's. "Behavioural model" in doc/ describes the model, and the datasheet in doc/ gives the figures of both ranges, the enable edges, the spread under mismatch and the plots.
+The model bench ran at the three corners in the same run, and the model's wide pole came within 0.32% to 0.60% of the extracted core's. The pole follows iref by 0.85% per percent wide and 0.97% narrow. The drawn core's own configuration, `signoff/core.toml`, ended SIGNOFF PASS in the same CI run: DRC clean, LVS matched, core_lp_pole_wide met on the extracted core, and the layout fault caught. "Behavioural model" in doc/ describes the model, and the datasheet in doc/ gives the figures of both ranges, the enable edges, the spread under mismatch and the plots.
 
-The drawn core has its own configuration, `signoff/core.toml`, whose run on the same commit ended SIGNOFF PASS: DRC clean, LVS matched, core_lp_pole_wide met on the extracted core, and the layout fault caught.
+The crossing configuration, `signoff/crossings.toml`, holds the pole and Q at eight pairings of process, supply, temperature and passives to their windows less 3% at each edge, with the LP gain, stop band, offset, bias start, buffer phase margin, iref headroom and one-CFTA margin rows. "Crossing runs" in doc/ gives its figures. Its pole, Q, gain, stop band, offset and start rows are met in every case; the one-CFTA margin rows miss at ss_hot_low, where the copies' cascodes keep only a few mV, and stand in the pending list.
+
+`make mismatch` draws the 30 samples at slow and fast for the rows of `records/mismatch.toml`, outside CI. On commit d3e8b7c every one of the 60 samples lay inside the pole and Q windows: 6.19 to 9.05 MHz wide, 1.523 to 2.200 MHz narrow, Q 0.934 to 1.175 wide and 0.872 to 1.060 narrow.
 
 Four planted faults, each a patch in `tests/faults/` whose first lines call it a deliberate test bug, must each turn a passing item into a failing one in `signoff run`.
 
