@@ -225,6 +225,6 @@ Fix. The sink's current fades within the last 50 mV above vss, as a real sink's 
 Planted faults read as errors in the shortened ac sweep
 -------------------------------------------------------
 
-Cause. The shortened ac deck sweeps each range in three parts, and a figure had to come from one part. The fault tail_range_switch_missing moves the narrow pole near 7.6 MHz, past the narrow peak part that ended at 7.9 MHz, and the fault xp1_sink_short moves it to 1.24 to 1.58 MHz, whose stop band from ten times the pole started under the stop part. In the CI run on commit d3e8b7c and then 5a34184 each fault's row gave no value at some corners instead of a failing one, so the fault check did not count them as caught.
+Cause. The shortened ac deck sweeps each range in three parts, and a figure had to come from one part. The fault tail_range_switch_missing moves the narrow pole near 7.6 MHz, past the narrow peak part that ended at 7.9 MHz, and the fault xp1_sink_short moves it to 1.24 to 1.58 MHz, whose stop band from ten times the pole started under the stop part. In ``signoff run signoff/cuatro_biquad.toml`` on commit cf632f9 the tail fault's row gave no value at every corner, and once the peak part had been widened, the CI run on commit 5a34184 gave the xp1 fault's row no value at tt and fast. A row with no value is not a failing row, so the fault check did not count either fault as caught.
 
 Fix. The narrow peak part reaches 14 MHz, and parts that follow each other on one grid join into one sweep, so the stop band may start in the peak part. Both faults then read as failing figures at every corner: 6.75 to 7.63 MHz narrow and 1.54 to 1.59 dB of wide LP gain.
