@@ -95,7 +95,7 @@ Running
 Results
 -------
 
-The figures below come from ``signoff run crossings/crossings.toml -j 3`` on commit ab68bee, when the configuration still lay in ``crossings/`` and held the specification's windows, with the core extracted from its layout and bias and fref_buffer as schematics. The run's report labels every row as met or missed on the schematic, though each run's cells.spice holds the extracted core. The missed figure is in bold.
+The figures below come from ``signoff run signoff/crossings.toml`` inside ``.ci/run`` on a clean clone of commit 46d2657, with the core extracted from its layout, capacitance only, and bias, fref_buffer and the one-CFTA bench as schematics. The run's report labels every row as met or missed on the schematic, though each run's cells.spice holds the extracted core. Every pole, Q, gain, stop band, offset, start-up, phase margin and headroom row is met in every case. The one-CFTA margin rows miss at ss_hot_low, where the PMOS copies' cascodes keep 7 mV wide and 39 mV narrow over Vdsat with no input and -2.8 mV wide at full scale, and stand in the pending list ("Copy cascodes when hot at low supply"). The pole's temperature and supply terms read from these cases are given in "Pole over supply and temperature".
 
 .. list-table::
    :header-rows: 1
@@ -112,182 +112,183 @@ The figures below come from ``signoff run crossings/crossings.toml -j 3`` on com
      - ss_fast_passives
      - ff_slow_passives
    * - LP pole, wide (MHz)
-     - 6.0 to 10.0
-     - 7.24
-     - **5.92**
-     - 8.31
-     - 9.66
-     - 7.83
-     - 7.62
-     - 7.87
-     - 7.54
+     - 6.18 to 9.71
+     - 7.10
+     - 6.36
+     - 8.20
+     - 9.00
+     - 7.67
+     - 7.56
+     - 8.04
+     - 7.12
    * - LP pole, narrow (MHz)
-     - 1.5 to 2.5
-     - 1.77
-     - 1.56
-     - 2.08
-     - 2.28
-     - 1.92
-     - 1.86
-     - 1.96
-     - 1.84
+     - 1.545 to 2.427
+     - 1.739
+     - 1.623
+     - 2.007
+     - 2.108
+     - 1.871
+     - 1.832
+     - 2.045
+     - 1.696
    * - BP Q, wide
-     - 0.85 to 1.2
-     - 0.974
-     - 0.942
-     - 1.062
-     - 1.120
-     - 1.022
-     - 1.002
-     - 1.041
-     - 0.988
+     - 0.8755 to 1.165
+     - 0.993
+     - 0.977
+     - 1.106
+     - 1.136
+     - 1.046
+     - 1.032
+     - 1.091
+     - 1.005
    * - BP Q, narrow
-     - 0.85 to 1.2
-     - 0.938
-     - 0.927
-     - 0.982
-     - 0.996
-     - 0.960
-     - 0.949
-     - 0.967
-     - 0.948
+     - 0.8755 to 1.165
+     - 0.946
+     - 0.944
+     - 0.998
+     - 0.998
+     - 0.970
+     - 0.962
+     - 0.991
+     - 0.955
    * - LP gain, wide (dB)
      - -1 to 1
-     - -0.03
-     - -0.08
-     - -0.05
-     - -0.02
-     - -0.03
-     - -0.04
-     - -0.04
-     - -0.03
+     - 0.008
+     - -0.005
+     - 0.007
+     - 0.016
+     - 0.006
+     - 0.010
+     - 0.010
+     - 0.005
    * - LP gain, narrow (dB)
      - -1 to 1
-     - 0.00
-     - -0.01
-     - -0.01
-     - 0.01
-     - -0.00
-     - 0.00
-     - -0.00
-     - -0.00
+     - 0.014
+     - 0.010
+     - 0.011
+     - 0.020
+     - 0.012
+     - 0.016
+     - 0.016
+     - 0.009
    * - LP stop band, wide (dB)
      - at most -35
-     - -37.0
-     - -36.6
-     - -39.0
-     - -39.0
-     - -37.8
-     - -38.0
-     - -38.2
-     - -37.7
+     - -39.5
+     - -38.7
+     - -43.5
+     - -43.6
+     - -41.1
+     - -41.4
+     - -41.8
+     - -40.7
    * - LP stop band, narrow (dB)
      - at most -35
-     - -39.3
-     - -39.4
-     - -39.6
-     - -39.6
-     - -39.4
-     - -39.5
-     - -39.4
-     - -39.5
+     - -41.1
+     - -40.5
+     - -41.8
+     - -41.9
+     - -41.2
+     - -41.1
+     - -41.2
+     - -41.5
    * - LP offset, wide (uA)
      - at most 0.5
-     - 0.064
-     - 0.000
-     - 0.012
-     - 0.137
-     - 0.088
-     - 0.039
-     - 0.032
-     - 0.061
+     - 0.0196
+     - 0.0545
+     - 0.162
+     - 0.0571
+     - 0.026
+     - 0.0889
+     - 0.00838
+     - 0.164
    * - LP offset, narrow (uA)
      - at most 0.125
-     - 0.025
-     - 0.057
-     - 0.094
-     - 0.012
-     - 0.026
-     - 0.045
-     - 0.004
-     - 0.080
-   * - Pole ratio (stretch)
-     - 3.6 to 4.4
-     - 4.09
-     - 3.80
-     - 3.99
-     - 4.23
-     - 4.07
-     - 4.11
-     - 4.02
-     - 4.09
-   * - Bias start-up, wide (ns)
+     - 0.0647
+     - 0.0427
+     - 0.0429
+     - 0.0155
+     - 0.0699
+     - 1.15e-05
+     - 0.0702
+     - 0.0521
+   * - iref headroom (mV), row at ss_hot_low
+     - at least 0
+     - 498
+     - 233
+     - 340
+     - 600
+     - 445
+     - 394
+     - 256
+     - 581
+   * - bias start, wide (ns)
      - at most 500
-     - 140
-     - 106
-     - 113
-     - 109
-     - 106
-     - 88
-     - 162
-     - 112
-   * - Bias start-up, narrow (ns)
+     - 326
+     - 300
+     - 303
+     - 305
+     - 304
+     - 312
+     - 332
+     - 306
+   * - bias start, narrow (ns)
      - at most 1500
-     - 477
-     - 196
-     - 116
-     - 230
-     - 277
-     - 287
-     - 497
-     - 117
-   * - Buffer phase margin (deg)
+     - 586
+     - 220
+     - 197
+     - 278
+     - 320
+     - 376
+     - 637
+     - 192
+   * - buffer phase margin (deg)
      - at least 45
-     - 81.6
-     - 84.6
-     - 82.8
-     - 79.8
-     - 82.3
      - 81.7
-     - 82.2
-     - 82.6
+     - 84.5
+     - 82.9
+     - 79.9
+     - 82.4
+     - 81.8
+     - 82.1
+     - 82.8
+   * - CFTA margin, wide (mV)
+     - at least 50
+     - 70.0
+     - 7.0
+     - 50.9
+     - 56.6
+     - 52.3
+     - 60.3
+     - 29.4
+     - 94.5
+   * - CFTA margin, narrow (mV)
+     - at least 50
+     - 73.6
+     - 39.0
+     - 60.5
+     - 65.3
+     - 68.5
+     - 69.1
+     - 43.0
+     - 60.6
+   * - CFTA saturation, wide (mV)
+     - at least 0
+     - 61.4
+     - -2.8
+     - 36.6
+     - 42.3
+     - 32.6
+     - 47.3
+     - 8.6
+     - 70.5
+   * - CFTA saturation, narrow (mV)
+     - at least 0
+     - 73.5
+     - 27.9
+     - 39.7
+     - 65.2
+     - 68.3
+     - 69.0
+     - 38.9
+     - 40.5
 
-The skewed corners and both cases of passives against transistors meet every row. The bias distributor starts and the buffer stays stable in every case. The narrow-range start-up is slowest with slow transistors at 0 C, and stays well inside its limit.
-
-The run's verdict was SIGNOFF FAIL, and its spec check failed on the missed row below alone. In several cases the operating point of the extracted core converged only through ngspice's transient fallback, which signoff notes, and the figures of those cases agree with those of the neighbouring cases.
-
-Runs in CI
-----------
-
-``signoff sim signoff/crossings.toml ac startup fref_loop cfta -j 2``, on the files of commit 2df99db with the ideal bench sink, reads the wide pole at 5.92 MHz at ss_hot_low against the narrowed window's 6.18 MHz, and 9.53 MHz at ff_cold_high against 9.71 MHz. The narrow pole spans 1.558 to 2.249 MHz and Q 0.927 to 1.120, inside their narrowed windows. The iref pin keeps 233 mV over 0.2 V at ss_hot_low. The one-CFTA bench misses three rows.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Figure
-     - Case and device
-   * - cfta_margin_wide
-     - at least 50 mV
-     - -31.8 mV and 47.1 mV
-     - ss_hot_low at xinsrcc, ss_fast_passives at xinsrc
-   * - cfta_margin_narrow
-     - at least 50 mV
-     - 43.6 mV
-     - ss_fast_passives at xinsrc
-   * - cfta_saturation_wide
-     - at least 0 mV
-     - -54.6 mV
-     - ss_hot_low at xzpc
-
-These rows and lp_pole_wide stand in ``signoff/pending`` until the circuit change for the supply and the hot low-supply case is adopted.
-
-Missed cases
-------------
-
-At the specification's windows, only ss_hot_low misses a row, lp_pole_wide, at 5.92 MHz on the extracted core. The schematic, which has carried no wire loads since the core was drawn, reads 6.02 MHz in ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --schematic --samples 0 -j 1`` on commit ab68bee. The circuit was left as it is, and the case stays listed in the pending list as crossing_pole_hot_low. "Pole when hot at low supply" records three attempts at it.
-
-The reading of the cause is a loss of headroom in the wide range when hot at low supply. Two further runs on commit ab68bee support it. ``signoff sim crossings/crossings.toml ac --corner ss_hot_low --at vdd=1.2 --out build/diagnose/ac_ss_hot_1v2 -j 1`` gives a wide pole of 6.52 MHz on the extracted core, so the same process and temperature pass at 1.2 V. ``signoff sim signoff/cuatro_biquad.toml cfta --corner slow --samples 0 --at temp=85 --at iref=11.932e-6 --out build/diagnose/cfta_slow_hot -j 1`` puts a CFTA on its own bench at the conditions of ss_hot_low. In the wide range with no input, the low-voltage PMOS cascodes of the ib sources at f, z, zc1 and zc2 (xinsrcc, xzpc, xzc1pc, xzc2pc) sit 26 to 32 mV below their saturation voltage, and the pairs sit at the edge (vds 133 mV against 134 mV). The same bench gives a smallest margin of 77 mV at the locked slow corner, which is cold, in the signoff run recorded in the README, and 64 mV at the conditions of ss_hot_low with ``--at vdd=1.2`` added. The reference current and the thermal voltage both rise with temperature, so the saturation voltage of these weak and moderate inversion devices grows while 1.08 V leaves no room for it. The narrow range carries less current, keeps 57 mV of margin and meets its pole, though 1.56 MHz is its lowest on the extracted core. The locked corners do not cover this case, since the slow corner is cold and the fast corner has 1.32 V.
-
-The attempts showed that the cascodes are not what lowers the pole. With the pcas drop shortened until the cascodes sit in saturation, the pole stays at 5.93 MHz. With only the core raised to 1.2 V it returns to 6.49 MHz. The loss follows the pairs, which sit at the edge of saturation. Their output conductance rises from 41 uS at 1.2 V to 52 uS at 1.08 V while their gm moves by 1.4%, and that conductance loads the pair loads at d1 and d2. d1 sits a load voltage under vdd, so no level of the distributor reaches it. These figures come from plain ngspice runs on copies of the crossing decks, which are not kept.

@@ -91,6 +91,8 @@ The project's own rows give these figures in the same run.
 
 The model bench ran at the three corners in the same run, and the model's wide pole came within 0.32% to 0.60% of the extracted core's. The pole follows iref by 0.85% per percent wide and 0.97% narrow. The drawn core's own configuration, `signoff/core.toml`, ended SIGNOFF PASS in the same CI run: DRC clean, LVS matched, core_lp_pole_wide met on the extracted core, and the layout fault caught. "Behavioural model" in doc/ describes the model, and the datasheet in doc/ gives the figures of both ranges, the enable edges, the spread under mismatch and the plots.
 
+`.ci/run` on a clean clone of commit 46d2657, with an empty HOME, ran `HOME=$(mktemp -d) env time -v bash .ci/run` in 28 min 10 s of wall time and 7,562 s of CPU time on this machine's 8 cores, against a budget of 12,000 s, and exited 0: SIGNOFF PASS on the core and SIGNOFF OPEN on the filter and the crossings, with only the rows of `signoff/pending` open. Its filter figures equal those of the run on 5a34184 above. `make records` (the model at three corners, the distortion sweep, the enable edges and the datasheet's plots), `make mismatch` (the samples at slow and fast) and `make nodeset` run outside CI.
+
 The crossing configuration, `signoff/crossings.toml`, holds the pole and Q at eight pairings of process, supply, temperature and passives to their windows less 3% at each edge, with the LP gain, stop band, offset, bias start, buffer phase margin, iref headroom and one-CFTA margin rows. "Crossing runs" in doc/ gives its figures. Its pole, Q, gain, stop band, offset and start rows are met in every case; the one-CFTA margin rows miss at ss_hot_low, where the copies' cascodes keep only a few mV, and stand in the pending list.
 
 `make mismatch` draws the 30 samples at slow and fast for the rows of `records/mismatch.toml`, outside CI. On commit d3e8b7c every one of the 60 samples lay inside the pole and Q windows: 6.19 to 9.05 MHz wide, 1.523 to 2.200 MHz narrow, Q 0.934 to 1.175 wide and 0.872 to 1.060 narrow.
