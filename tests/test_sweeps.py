@@ -45,27 +45,27 @@ def test_a_missing_or_garbled_part_fails(tmp_path):
         sweeps.join(paths, ["lp"])
 
 
-def test_parts_on_one_grid_join_at_their_joint(tmp_path):
-    grid = np.logspace(4, 7, 61)
+
+def write_grid_parts(folder, pieces):
     paths = []
-    for number, part in enumerate((grid[:30], grid[30:])):
-        path = tmp_path / f"part{number}.txt"
+    for number, part in enumerate(pieces):
+        path = folder / f"part{number}.txt"
         write_wrdata(path, "frequency", part, {"lp": 1 / (1 + 1j * part / 1e6)})
         paths.append(path)
-    sweep = sweeps.join(paths, ["lp"])
+    return paths
+
+
+def test_parts_on_one_grid_join_at_their_joint(tmp_path):
+    grid = np.logspace(4, 7, 61)
+    sweep = sweeps.join(write_grid_parts(tmp_path, (grid[:30], grid[30:])), ["lp"])
     joined = sweep.holding(1e5, 5e6)
-    assert len(joined["frequency"]) == 61 - np.searchsorted(grid, 1e4)
+    assert len(joined["frequency"]) == 61
     assert joined["frequency"][0] == pytest.approx(1e4)
     assert joined["frequency"][-1] == pytest.approx(1e7)
 
 
 def test_parts_with_a_missing_point_do_not_join(tmp_path):
     grid = np.logspace(4, 7, 61)
-    paths = []
-    for number, part in enumerate((grid[:30], grid[31:])):
-        path = tmp_path / f"part{number}.txt"
-        write_wrdata(path, "frequency", part, {"lp": 1 / (1 + 1j * part / 1e6)})
-        paths.append(path)
-    sweep = sweeps.join(paths, ["lp"])
+    sweep = sweeps.join(write_grid_parts(tmp_path, (grid[:30], grid[31:])), ["lp"])
     with pytest.raises(MeasureError, match="no sweep reaches"):
         sweep.holding(1e5, 5e6)
