@@ -82,8 +82,8 @@ xncsink ncsm vbn vss vss sg13_lv_nmos w=2u l=1u                ; one nu unit
 xncsinkc ncp vbnc ncsm vss sg13_lv_nmos w=4u l=0.3u ng=2       ; one nc unit, so that the copy sits at the line's vds
 xncstart ncp vbn ncsm vss sg13_lv_nmos w=2u l=1u               ; start-up, conducts while vbnc is still low and sits near vgs 0 after
 xncsw ncs enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 7 uA
-xncdiode ncp ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8          ; turns the unit round
-xncsrc vbnc ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8           ; uncascoded, since vbnc sits within 0.2 V of vddb at the slow corner
+xncdiode ncp ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8          ; turns the unit round, wide for a low vsg so that xncsinkc keeps 50 mV at ss, 85 C, 1.08 V
+xncsrc vbnc ncp ncs vddb sg13_lv_pmos w=32u l=1u ng=8           ; matches xncdiode; uncascoded, since vbnc sits within 0.2 V of vddb at the slow corner
 xnctop vbnc vbnc ncmid vss sg13_lv_nmos w=4u l=0.3u ng=2       ; one nc unit, at the density of the copies' cascodes
 xncbot ncmid ncmid vss vss sg13_lv_nmos w=2.3u l=1u            ; 1.15 nu units, so that the nmos copies sit a few mV under their diodes' vds, which centres the lp offset over the corners
 xwire_vbnc vbnc vss cparasitic c=60f
@@ -110,13 +110,13 @@ xpcfoot pcfoot en vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; opens the sink
 xwire_pcas pcas vss cparasitic c=60f
 
 * pmos cascode line of the pair loads and their copies, a fixed drop above a replica of their cascode
-xplsw pls enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 5 uA
+xplsw pls enb vddb vddb sg13_lv_pmos w=4u l=0.13u              ; under 10 mV drop at 16 uA
 xpldrop pls plhigh vss rppd w=0.5u l=23u                       ; 12 kOhm, 0.2 V wide and 0.14 V narrow
 xpltop pcasl pcasl plhigh vddb sg13_lv_pmos w=20u l=0.2u ng=4  ; at the density of the load cascodes when wide
 xplsink pcasl fix plfoot vss sg13_lv_nmos w=4u l=1u ng=2         ; two units of the fixed line
 xplscaled pcasl vbn plfoot vss sg13_lv_nmos w=2u l=1u         ; one nu unit, the part that follows the range
 xplfoot plfoot en vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; opens the sinks while pcasl is parked high, against their leakage at 1.32 V
-xwire_pcasl pcasl vss cparasitic c=60f
+xwire_pcasl pcasl vss cparasitic c=60f                      ; line across three CFTAs, as for pcas
 
 * fref_buffer bias, 5 uA in both ranges
 xbufsw bufs enb vddb vddb sg13_lv_pmos w=2u l=0.13u            ; under 10 mV drop at 10 uA
