@@ -34,7 +34,7 @@ Pins
      - PTAT reference, 10 uA at 27 C, drawn out of the pin
    * - iin
      - current input
-     - signal current, node near fref, at most 0.5 pF of source capacitance
+     - signal current, node near fref, with at most 0.5 pF of source capacitance returned to fref. Capacitance from iin to vss lifts Q more, and 0.5 pF to vss puts the wide Q over 1.2 at the fast corner
    * - fref
      - output
      - signal ground near 0.6 V, at most 10 pF outside
@@ -140,26 +140,23 @@ After the enable edge the distributor's currents settle first, and then the filt
 
 .. image:: wakeup.png
 
-Each enable edge drives a current transient into the outputs while the nodes start or park. The bench enable_edges holds every output at its next-stage load with no input and reports the largest current at any output after each edge, and the time until every output stays within 1% of full scale (0.1 uA wide, 25 nA narrow) of its settled value (extracted, record runs).
+Each enable edge drives a current transient into the outputs while the nodes start or park. The bench enable_edges holds every output at its next-stage load with no input and reports the largest current at any output after each edge, and the time until every output stays within 1% of full scale (0.1 uA wide, 25 nA narrow) of its settled value. The table gives the durations of the record runs (extracted). Their peaks are not given, since the present cells reach higher peaks at the fast corner than those runs did, and enable_edges has not been run again on this revision.
 
 .. list-table::
    :header-rows: 1
 
    * - Edge and range
-     - Peak, tt / slow / fast
      - Duration, tt / slow / fast
    * - enable, wide
-     - 15.0 / 14.2 / 31.6 uA
      - 298 / 354 / 246 ns
    * - enable, narrow
-     - 4.8 / 4.7 / 14.2 uA
      - 1003 / 1360 / 651 ns
    * - disable, wide
-     - 17.7 / 19.0 / 19.2 uA
      - 48 / 53 / 45 ns
    * - disable, narrow
-     - 16.5 / 18.9 / 17.2 uA
      - 74 / 89 / 70 ns
+
+The durations hold for a source returned to fref, as in the bench. Capacitance from iin to vss is charged through iin while fref rises from vss after the enable edge, and it lengthens the narrow enable transient.
 
 A next stage that integrates its input should be reset or held for these times after each edge.
 
@@ -254,7 +251,7 @@ The table gives the specification's rows. The mismatch rows use 30 fixed-seed sa
 
 The noise figure is an estimate from ngspice's .noise analysis of the transistor filter, with the source's 1 MOhm and the next stage's loads noiseless. The model's own sum of its blocks' noise gave 10.9 pA/rtHz at typical in the record runs, since it leaves out the correlation through the shared bias lines.
 
-The project's own rows hold the pole and Q with up to 0.5 pF at iin, the wake-up with 10 pF on fref, the LP stop band under -35 dB from ten times the pole to 300 MHz, the LP offset without input (0.167 uA wide at fast, 0.072 uA narrow at slow), and the saturation margins of the one-CFTA bench (schematic). The README's results list them with their figures.
+The project's own rows hold the pole and Q with up to 0.5 pF from iin to fref, the wake-up with 10 pF on fref, the LP stop band under -35 dB from ten times the pole to 300 MHz, the LP offset without input (0.167 uA wide at fast, 0.072 uA narrow at slow), and the saturation margins of the one-CFTA bench (schematic). The README's results list them with their figures.
 
 Linearity and dynamic range
 ---------------------------
@@ -312,4 +309,4 @@ The drawn core measures 309.9 um by 262.1 um, 81,215 um² (core.area_um2 of ``si
 Open items
 ----------
 
-signoff/pending lists every figure not met. The pole moves 7.6 to 9.2% wide and 4.3 to 4.9% narrow from 1.08 to 1.32 V, against a budget of 3%, the narrow pole's sigma under mismatch is 3.58% against 2.5%, and at ss, 85 C, 1.08 V the copies' cascodes keep only a few mV over saturation. A source of 2 pF at iin lifts the wide pole and Q over their windows, which is why the pin table allows 0.5 pF. The wiring's resistance is not accounted yet, and the narrow range's THD has no row.
+signoff/pending lists every figure not met. The pole moves 7.6 to 9.2% wide and 4.3 to 4.9% narrow from 1.08 to 1.32 V, against a budget of 3%, the narrow pole's sigma under mismatch is 3.58% against 2.5%, and at ss, 85 C, 1.08 V the copies' cascodes keep only a few mV over saturation. A source of 2 pF from iin to fref lifts the wide pole and Q over their windows, which is why the pin table allows 0.5 pF. The wiring's resistance is not accounted yet, and the narrow range's THD has no row.

@@ -209,6 +209,10 @@ The drawn core was reviewed with scratch runs of its extraction across the suppl
      - minor
      - The sink is an ideal current source that fades within the last 50 mV above vss, and a row holds the iref pin 0.2 V above ground, what a cascoded NMOS sink needs. The pole follows iref by 0.85% per percent wide and 0.97% narrow (``signoff sim signoff/cuatro_biquad.toml ac --corner tt --samples 0 --at iref=9e-6,11e-6`` on commit 673f8e7), which the datasheet gives.
      - row iref_headroom at slow and at ss_hot_low.
+   * - The pin tables gave iin's 0.5 pF no return node, though every bench returns it to fref.
+     - minor
+     - The pin tables name fref as its return and warn that capacitance to vss lifts Q more.
+     - source rows, to fref only.
 
 Review of the current lines and the load cascodes
 -------------------------------------------------

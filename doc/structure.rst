@@ -148,4 +148,4 @@ Every internal node of the loops keeps its pole at least fifteen times above the
      - 1980
      - 651
 
-The lowest node is the pair load d1, 14.7 times the wide pole of 7.60 MHz and 26.5 times the narrow pole of 1.84 MHz of the extracted core at typical in the CI run that the README records. Q is therefore centred with this lag, by C2/C1 of 5/8, and not by keeping every node 40 times above the pole. The ac rows hold Q at every corner, with 0.5 pF at iin and under mismatch.
+The lowest node is the pair load d1, 14.7 times the wide pole of 7.60 MHz and 26.5 times the narrow pole of 1.84 MHz of the extracted core at typical in the CI run that the README records. Q is therefore centred with this lag, by C2/C1 of 5/8, and not by keeping every node 40 times above the pole. The ac rows hold Q at every corner, with 0.5 pF from iin to fref and under mismatch.

@@ -37,7 +37,7 @@ The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds ov
 | en | input | high enables the filter, low cuts every branch |
 | wide | input | high selects the wide range, low the narrow range |
 | iref | current input | PTAT reference, 10 uA at 27 C, drawn out of the pin |
-| iin | current input | signal current into f3, near fref; at most 0.5 pF of source capacitance |
+| iin | current input | signal current into f3, near fref, with at most 0.5 pF of source capacitance returned to fref. Capacitance from iin to vss lifts Q more, and 0.5 pF to vss puts the wide Q over 1.2 at the fast corner |
 | fref | output | signal ground near 0.6 V, for the next stage's reference; at most 10 pF outside |
 | ilp, ibp, ibpn, ihp, ibr, iap | current outputs | low-pass, band-pass, inverted band-pass, high-pass, band-reject and all-pass currents into a next stage held near fref |
 
@@ -72,8 +72,8 @@ The project's own rows give these figures in the same run.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| lp_pole_wide_source, lp_pole_narrow_source, with none to 0.5 pF at iin | the pole windows | 6.40 MHz wide and 1.63 MHz narrow at slow | met |
-| bp_q_wide_source, bp_q_narrow_source | 0.85 to 1.2 | 1.17 wide at fast, 0.93 narrow at slow | met |
+| lp_pole_wide_source, lp_pole_narrow_source, with none to 0.5 pF from iin to fref | the pole windows | 6.40 MHz wide and 1.63 MHz narrow at slow | met |
+| bp_q_wide_source, bp_q_narrow_source, with none to 0.5 pF from iin to fref | 0.85 to 1.2 | 1.17 wide at fast, 0.93 narrow at slow | met |
 | wakeup_wide_fref_load, wakeup_narrow_fref_load, 10 pF on fref | 1 us and 3 us | 0.42 us and 1.50 us at slow | met |
 | lp_stopband_wide, lp_stopband_narrow, from ten times the pole to 300 MHz | at most -35 dB | -38.8 dB wide and -40.3 dB narrow at slow | met |
 | supply_ratio_wide, supply_ratio_narrow, pole at 1.32 V over 1.08 V | at most 1.03 | 1.076 to 1.092 wide, 1.043 to 1.049 narrow | missed, pending |
