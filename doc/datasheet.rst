@@ -140,7 +140,7 @@ After the enable edge the distributor's currents settle first, and then the filt
 
 .. image:: wakeup.png
 
-Each enable edge drives a current transient into the outputs while the nodes start or park. The bench enable_edges holds every output at its next-stage load with no input and reports the largest current at any output after each edge, and the time until every output stays within 1% of full scale (0.1 uA wide, 25 nA narrow) of its settled value. The table gives the durations of the record runs (extracted). Their peaks are not given, since the present cells reach higher peaks at the fast corner than those runs did, and enable_edges has not been run again on this revision.
+Each enable edge drives a current transient into the outputs while the nodes start or park. The bench enable_edges holds every output at its next-stage load with no input and reports the largest current at any output after each edge, and the time until every output stays within 1% of full scale (0.1 uA wide, 25 nA narrow) of its settled value. The table gives the durations of the record runs (extracted). Their peaks are withdrawn. A scratch run of ``signoff sim records/records.toml enable_edges --corner fast`` on commit 5bed12e (extracted, not kept) reached higher peaks than the record runs after three of the four edges, and typical and slow were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ Each enable edge drives a current transient into the outputs while the nodes sta
    * - disable, narrow
      - 74 / 89 / 70 ns
 
-The durations hold for a source returned to fref, as in the bench. Capacitance from iin to vss is charged through iin while fref rises from vss after the enable edge, and it lengthens the narrow enable transient.
+The durations hold for a source returned to fref, as in the bench. Capacitance from iin to vss is charged through iin while fref rises from vss after the enable edge, and it lengthens the narrow enable transient. A second such run with the bench's 0.3 pF moved to vss gave a narrow enable transient about a quarter longer than with it returned to fref.
 
 A next stage that integrates its input should be reset or held for these times after each edge.
 
@@ -251,7 +251,7 @@ The table gives the specification's rows. The mismatch rows use 30 fixed-seed sa
 
 The noise figure is an estimate from ngspice's .noise analysis of the transistor filter, with the source's 1 MOhm and the next stage's loads noiseless. The model's own sum of its blocks' noise gave 10.9 pA/rtHz at typical in the record runs, since it leaves out the correlation through the shared bias lines.
 
-The project's own rows hold the pole and Q with up to 0.5 pF from iin to fref, the wake-up with 10 pF on fref, the LP stop band under -35 dB from ten times the pole to 300 MHz, the LP offset without input (0.167 uA wide at fast, 0.072 uA narrow at slow), and the saturation margins of the one-CFTA bench (schematic). The README's results list them with their figures.
+The project's own rows hold the pole and Q with up to 0.5 pF from iin to fref, the wake-up with 10 pF on fref, the LP stop band under -35 dB from ten times the pole to 300 MHz, the LP offset without input (0.167 uA wide at fast, 0.072 uA narrow at slow), and the saturation margins of the one-CFTA bench (schematic). The README's results list them with their figures. No row holds capacitance from iin to vss. With the ac bench's 0.5 pF moved to vss, a scratch run of ``signoff sim signoff/cuatro_biquad.toml ac --corner fast --samples 0 --at source_cap=0.5p`` on commit 5bed12e (extracted, not kept) read the wide Q over 1.2.
 
 Linearity and dynamic range
 ---------------------------

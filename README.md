@@ -37,7 +37,7 @@ The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds ov
 | en | input | high enables the filter, low cuts every branch |
 | wide | input | high selects the wide range, low the narrow range |
 | iref | current input | PTAT reference, 10 uA at 27 C, drawn out of the pin |
-| iin | current input | signal current into f3, near fref, with at most 0.5 pF of source capacitance returned to fref. Capacitance from iin to vss lifts Q more, and 0.5 pF to vss puts the wide Q over 1.2 at the fast corner |
+| iin | current input | signal current into f3, near fref, with at most 0.5 pF of source capacitance returned to fref. Capacitance from iin to vss lifts Q more, and 0.5 pF to vss puts the wide Q over 1.2 at the fast corner, in the run that the datasheet's results name |
 | fref | output | signal ground near 0.6 V, for the next stage's reference; at most 10 pF outside |
 | ilp, ibp, ibpn, ihp, ibr, iap | current outputs | low-pass, band-pass, inverted band-pass, high-pass, band-reject and all-pass currents into a next stage held near fref |
 
