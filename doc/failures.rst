@@ -228,3 +228,10 @@ Planted faults read as errors in the shortened ac sweep
 Cause. The shortened ac deck sweeps each range in three parts, and a figure had to come from one part. The fault tail_range_switch_missing moves the narrow pole near 7.6 MHz, past the narrow peak part that ended at 7.9 MHz, and the fault xp1_sink_short moves it to 1.24 to 1.58 MHz, whose stop band from ten times the pole started under the stop part. In ``signoff run signoff/cuatro_biquad.toml`` on commit cf632f9 the tail fault's row gave no value at every corner, and once the peak part had been widened, the CI run on commit 5a34184 gave the xp1 fault's row no value at tt and fast. A row with no value is not a failing row, so the fault check did not count either fault as caught.
 
 Fix. The narrow peak part reaches 14 MHz, and parts that follow each other on one grid join into one sweep, so the stop band may start in the peak part. Both faults then read as failing figures at every corner: 6.75 to 7.63 MHz narrow and 1.54 to 1.59 dB of wide LP gain.
+
+The MIM array's bottom plates stood too close for M5.f
+------------------------------------------------------
+
+Cause. The rows of the array were drawn 1.6 um apart, and the Metal5 bottom plate of each unit reaches 0.6 um past its MIM. Two plates of 22 um then faced each other 0.4 um apart over a run of 22 um, at 45 places, where M5.f asks 0.6 um. The kit's DRC deck and the project's wide-metal spacing script both measured with shielding, so each plate's own edge hid the plate beside it, and both read the core clean.
+
+Fix. The rows are 1.8 um apart, which leaves the 0.6 um, and the project's script measures without shielding. On the new drawing the script and ``make drc`` read the core clean, and ``make lvs`` reads a match.

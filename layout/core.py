@@ -482,7 +482,9 @@ def draw_capacitors(draw, kit, sizes, x0, y0):
     assert all(sizes[name]["w"] == unit["w"] and sizes[name]["l"] == unit["l"]
                for name in sizes if name.startswith(("xc1", "xc2")))
     side = unit["w"]
-    pitch_x, pitch_y = side + 6.6, side + 1.6
+    # The bottom plates in Metal5 reach 0.6 um past the MIM, so rows 1.8 um apart leave the 0.6 um that M5.f
+    # asks between two plates wider and longer than 10 um.
+    pitch_x, pitch_y = side + 6.6, side + 1.8
     plates = {"a": ("n1", "c1b"), "b": ("n2", "c2b"), "d": ("vss", "vss")}
     slot = {"n1": 0, "c1b": 1, "vss": 2, "c2b": 3, "n2": 4}
     counts = {"a": 0, "b": 0}

@@ -40,9 +40,14 @@ def check(path, name, layers):
             continue
         checked += 1
         # the run must exceed its figure, so the projection needs one database unit more
+        # Shielding stays off, since the wide line's own edge would otherwise hide a second wide line beside it.
+        # Two wide lines then give each pair twice, once from either side, so each place is kept once.
         pairs = metal.separation_check(wide, units(layout, space), False, db.Metrics.Euclidian,
-                                       None, units(layout, run) + 1, None)
+                                       None, units(layout, run) + 1, None, False)
+        places = {}
         for pair in pairs.each():
+            places.setdefault(pair.bbox(), pair)
+        for pair in places.values():
             violations.append(f"{rule}: {layer} space {pair.distance() * layout.dbu:.3f} um under {space:g} um "
                               f"beside a line wider than {width:g} um over more than {run:g} um, "
                               f"in {place(layout, pair.bbox())}")

@@ -15,6 +15,7 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "Metal3": (30, 0),
+    "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
 

@@ -27,6 +27,16 @@ def test_space_beside_wide_line(tmp_path, layer, width, run, space, neighbour, r
     assert code == 0, output
 
 
+@pytest.mark.parametrize("space, found", [(0.4, 1), (0.6, 0)])
+def test_two_wide_lines_side_by_side(tmp_path, space, found):
+    # two placed plates of 12 um, as the rows of a MIM array, each of them a wide line beside the other
+    plate = {"Metal5": [(0, 0, 12, 12)]}
+    gds = write_gds(tmp_path / "plates.gds", {}, [(plate, (0, 0)), (plate, (0, 12 + space))])
+    code, output = run_check("wide_spacing.py", gds)
+    assert code == found, output
+    assert output.count("M5.f:") == found, output
+
+
 @pytest.mark.parametrize("width, run", [(0.3, 5), (0.4, 1.0)])
 def test_limits_are_exclusive(tmp_path, width, run):
     # a line of exactly 0.3 um, or a run of exactly 1 um, is held to M1.b alone

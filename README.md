@@ -126,7 +126,7 @@ The core measures 309.9 um by 262.1 um, an area of 81,215 um2 as signoff prints 
 | `make rules` | runs the project's own LU.b and wide-metal spacing scripts, which `layout/README.md` describes |
 | `make doc/core_layout.png` | draws the picture above |
 
-`signoff run signoff/core.toml` runs the kit's DRC deck, matches Magic's extraction with netgen, and holds the extracted core to the wide-range pole. `signoff/cuatro_biquad.toml` and `signoff/crossings.toml` simulate the same extracted core in every bench. The extraction is capacitance only: the wiring's resistance is not in any simulated netlist.
+`signoff run signoff/core.toml` runs the kit's DRC deck, matches Magic's extraction with netgen, and holds the extracted core to the wide-range pole. The kit's deck passes two wide lines drawn closer together than its wide-line rules allow, so `make rules` measures those spaces in the project's own script, as `layout/README.md` describes. `signoff/cuatro_biquad.toml` and `signoff/crossings.toml` simulate the same extracted core in every bench. The extraction is capacitance only: the wiring's resistance is not in any simulated netlist.
 
 ## Use
 
