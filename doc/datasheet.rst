@@ -302,7 +302,7 @@ These come from the ac bench's samples of the CI run on the extracted core, with
 Area
 ----
 
-The drawn core measures 309.9 um by 262.1 um, 81,215 um² (core.area_um2 of ``signoff run signoff/core.toml`` on 673f8e7). The bias distributor and the buffer are not drawn and are not included.
+The drawn core measures 309.9 um by 263.1 um, 81,525 um² (core.area_um2 of ``signoff run signoff/core.toml`` on 34a6f75). The bias distributor and the buffer are not drawn and are not included.
 
 .. image:: core_layout.png
 

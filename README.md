@@ -116,7 +116,7 @@ Inside the CFTA, each pair device is drawn as four units of two fingers in the o
 
 ![core layout](doc/core_layout.png)
 
-The core measures 309.9 um by 262.1 um, an area of 81,215 um2 as signoff prints it (core.area_um2 of `signoff run signoff/core.toml` on commit 673f8e7), against 66,333 um2 before the current lines and the wider Ib sources.
+The core measures 309.9 um by 263.1 um, an area of 81,525 um2 as signoff prints it (core.area_um2 of `signoff run signoff/core.toml` on commit 34a6f75).
 
 | Command | Check |
 |---|---|
