@@ -63,12 +63,17 @@ Every figure below names its source. Extracted means the drawn core's Magic extr
    * - CI run
      - ``signoff run signoff/cuatro_biquad.toml`` inside ``.ci/run`` on a clean clone
      - 5a34184
+   * - sample run
+     - the 30 fixed-seed samples of the same command inside ``.ci/run`` on a clean clone
+     - 24be2a0
    * - crossing run
      - ``signoff run signoff/crossings.toml``
      - cf632f9
    * - record runs
      - ``make records``, which runs the benches of records/records.toml with ``signoff sim``
      - 7c7ac4c
+
+The samples draw in the order of the devices in the extracted netlist, so any change of the drawing draws new samples. The sample run's other figures equal those of the CI run to the digits given here.
 
 The record runs predate the current lines, the load cascodes and the ideal reference sink, and were not made again on this revision. The figures and plots that name them describe the design of commit 7c7ac4c.
 
@@ -196,8 +201,8 @@ The table gives the specification's rows. The mismatch rows use 30 fixed-seed sa
    * - lp_gain_wide_mismatch, lp_gain_narrow_mismatch
      - within 1 dB
      -
-     - -0.24 to 0.27 dB, -0.44 to 0.50 dB
-     - extracted, CI run
+     - -0.32 to 0.23 dB, -0.57 to 0.41 dB
+     - extracted, sample run
    * - function_tt, function: selectivity after enable
      - at least 18 dB
      - 25.9 dB
@@ -271,31 +276,31 @@ Spread under mismatch
      - Sigma over mean
      - Range
    * - pole wide
-     - 7.57 MHz
-     - 1.94%
-     - 7.28 to 7.82 MHz
+     - 7.60 MHz
+     - 1.79%
+     - 7.42 to 8.03 MHz
    * - pole narrow
-     - 1.83 MHz
-     - 3.58%
-     - 1.71 to 1.96 MHz
+     - 1.85 MHz
+     - 3.26%
+     - 1.75 to 2.03 MHz
    * - Q wide
      - 1.04
-     - 2.37%
-     - 0.99 to 1.08
+     - 2.18%
+     - 1.00 to 1.08
    * - Q narrow
      - 0.97
-     - 3.79%
-     - 0.90 to 1.03
+     - 3.71%
+     - 0.91 to 1.04
    * - LP gain wide
      -
      -
-     - -0.24 to 0.27 dB
+     - -0.32 to 0.23 dB
    * - LP gain narrow
      -
      -
-     - -0.44 to 0.50 dB
+     - -0.57 to 0.41 dB
 
-These come from the ac bench's samples of the CI run on the extracted core, with the sigma as a share of the mean. The bench's reference sink is ideal, so the samples hold the filter's own spread only. ``make mismatch`` on commit d3e8b7c draws the same samples at slow and fast, where the 60 samples lie between 6.19 and 9.05 MHz wide and 1.523 and 2.200 MHz narrow, with Q from 0.934 to 1.175 wide and 0.872 to 1.060 narrow, all inside their windows. The LP offset under mismatch reaches 4.87 uA wide and 1.63 uA narrow, against stretch limits of 0.5 and 0.125 uA. spread.png shows the samples of the record runs on commit 7c7ac4c and was not drawn again.
+These come from the ac bench's samples of the sample run on the extracted core, with the sigma as a share of the mean. The bench's reference sink is ideal, so the samples hold the filter's own spread only. ``make mismatch`` on commit d3e8b7c draws the same samples at slow and fast, where the 60 samples lie between 6.19 and 9.05 MHz wide and 1.523 and 2.200 MHz narrow, with Q from 0.934 to 1.175 wide and 0.872 to 1.060 narrow, all inside their windows. The LP offset under mismatch reaches 4.30 uA wide and 1.51 uA narrow, against stretch limits of 0.5 and 0.125 uA. spread.png shows the samples of the record runs on commit 7c7ac4c and was not drawn again.
 
 .. image:: spread.png
 
@@ -309,4 +314,4 @@ The drawn core measures 309.9 um by 263.1 um, 81,525 um² (core.area_um2 of ``si
 Open items
 ----------
 
-signoff/pending lists every figure not met. The pole moves 7.6 to 9.2% wide and 4.3 to 4.9% narrow from 1.08 to 1.32 V, against a budget of 3%, the narrow pole's sigma under mismatch is 3.58% against 2.5%, and at ss, 85 C, 1.08 V the copies' cascodes keep only a few mV over saturation. A source of 2 pF from iin to fref lifts the wide pole and Q over their windows, which is why the pin table allows 0.5 pF. The wiring's resistance is not accounted yet, and the narrow range's THD has no row.
+signoff/pending lists every figure not met. The pole moves 7.6 to 9.2% wide and 4.3 to 4.9% narrow from 1.08 to 1.32 V, against a budget of 3%, the narrow pole's sigma under mismatch is 3.26% against 2.5%, and at ss, 85 C, 1.08 V the copies' cascodes keep only a few mV over saturation. A source of 2 pF from iin to fref lifts the wide pole and Q over their windows, which is why the pin table allows 0.5 pF. The wiring's resistance is not accounted yet, and the narrow range's THD has no row.

@@ -3,7 +3,7 @@ Matching
 
 The LP gain, the pole and Q of the filter rest on current ratios inside the CFTAs and on the bias line that feeds them. This document names the devices that set each ratio, their share of the variance under the kit's mismatch model, and how well that account agrees with the fixed-seed mismatch run.
 
-The device table and the variance account below were made on commit ab68bee, when one vbn diode in the distributor set every tail and Ib line and the pair loads were self-cascodes. They were not run again on the current lines, the shared tail diode and the low-voltage cascode loads. On the current design the fixed-seed samples read as follows, from ``signoff run signoff/cuatro_biquad.toml`` inside ``.ci/run`` on a clean clone of commit 5a34184, with the core extracted and an ideal reference sink.
+The device table and the variance account below were made on commit ab68bee, when one vbn diode in the distributor set every tail and Ib line and the pair loads were self-cascodes. They were not run again on the current lines, the shared tail diode and the low-voltage cascode loads. On the current design the fixed-seed samples read as follows, from ``signoff run signoff/cuatro_biquad.toml`` inside ``.ci/run`` on a clean clone of commit 24be2a0, with the core extracted and an ideal reference sink. The samples draw in the order of the devices in the extracted netlist, so any change of the drawing draws new samples.
 
 .. list-table::
    :header-rows: 1
@@ -12,17 +12,17 @@ The device table and the variance account below were made on commit ab68bee, whe
      - Sigma over mean
      - Spread
    * - LP pole, wide
-     - 1.94%
-     - 7.28 to 7.82 MHz
+     - 1.79%
+     - 7.42 to 8.03 MHz
    * - LP pole, narrow
-     - 3.58%
-     - 1.71 to 1.96 MHz
+     - 3.26%
+     - 1.75 to 2.03 MHz
    * - BP Q, wide
-     - 2.37%
-     - 0.99 to 1.08
+     - 2.18%
+     - 1.00 to 1.08
    * - BP Q, narrow
-     - 3.79%
-     - 0.90 to 1.03
+     - 3.71%
+     - 0.91 to 1.04
 
 The shared tail diode has 48 um² against the 4 um² of the old vbn diode, and its error cancels in Q, since it moves gm1 and gm2 together. "Pole spread under mismatch" among the attempts gives the narrow row's analysis.
 

@@ -25,7 +25,7 @@ The first two attempts were judged on the schematic with ``signoff sim signoff/c
      - 1.94% and 3.58%
      - yes
 
-The wide row is met. The narrow row stays in the pending list with 3.58%.
+The wide row is met. The narrow row stays in the pending list. The same command on a clean clone of commit 24be2a0 reads 1.79% and 3.26%, since the samples draw in the order of the devices in the extracted netlist and that commit's drawing of the capacitor array reorders them.
 
 Analysis
 --------

@@ -43,7 +43,7 @@ The CFTA pairs run in weak inversion from a PTAT reference, so their gm holds ov
 
 ## Results
 
-The figures below come from `signoff run signoff/cuatro_biquad.toml` inside `.ci/run` on a clean clone of commit 5a34184, whose circuits and benches are those of the final revision. The core is simulated extracted, with capacitance only, and bias and fref_buffer as schematics, since neither is drawn. The one-CFTA bench of the saturation and gm/Id rows stays schematic. signoff's table marks every row as judged on the schematic, while each run's cells.spice holds the core's extracted netlist beside the schematics of bias and fref_buffer. The mismatch rows run 30 fixed-seed samples at the typical corner with an ideal reference sink, and every other row runs at the three corners. Every row of the specification is met.
+The figures below come from `signoff run signoff/cuatro_biquad.toml` inside `.ci/run` on a clean clone of commit 5a34184, whose circuits and benches are those of the final revision. The core is simulated extracted, with capacitance only, and bias and fref_buffer as schematics, since neither is drawn. The one-CFTA bench of the saturation and gm/Id rows stays schematic. signoff's table marks every row as judged on the schematic, while each run's cells.spice holds the core's extracted netlist beside the schematics of bias and fref_buffer. The mismatch rows run 30 fixed-seed samples at the typical corner with an ideal reference sink, and every other row runs at the three corners. The samples draw in the order of the devices in the extracted netlist, so any change of the drawing draws new samples. The mismatch rows therefore come from the same command on a clean clone of commit 24be2a0, whose other figures equal those of the run on 5a34184 to the digits given here. Every row of the specification is met.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
@@ -53,8 +53,8 @@ The figures below come from `signoff run signoff/cuatro_biquad.toml` inside `.ci
 | bp_q_wide | 0.85 to 1.2 | 1.04 | 1.14 at fast | met |
 | bp_q_narrow | 0.85 to 1.2 | 0.97 | 0.94 at slow | met |
 | lp_gain_wide, lp_gain_narrow | within 1 dB | 0.01 dB, 0.02 dB | 0.01 dB | met |
-| lp_gain_wide_mismatch | within 1 dB in 30 samples | | -0.24 to 0.27 dB | met |
-| lp_gain_narrow_mismatch | within 1 dB in 30 samples | | -0.44 to 0.50 dB | met |
+| lp_gain_wide_mismatch | within 1 dB in 30 samples | | -0.32 to 0.23 dB | met |
+| lp_gain_narrow_mismatch | within 1 dB in 30 samples | | -0.57 to 0.41 dB | met |
 | lp_thd | at most 1% | 0.50% | 0.74% at slow | met |
 | wakeup_wide | at most 1 us | 0.29 us | 0.42 us at slow | met |
 | wakeup_narrow | at most 3 us | 1.12 us | 1.50 us at slow | met |
@@ -78,12 +78,12 @@ The project's own rows give these figures in the same run.
 | lp_stopband_wide, lp_stopband_narrow, from ten times the pole to 300 MHz | at most -35 dB | -38.8 dB wide and -40.3 dB narrow at slow | met |
 | supply_ratio_wide, supply_ratio_narrow, pole at 1.32 V over 1.08 V | at most 1.03 | 1.076 to 1.092 wide, 1.043 to 1.049 narrow | missed, pending |
 | iref_headroom, iref pin above 0.2 V, at slow | at least 0 mV | 257 mV | met |
-| lp_pole_wide_mismatch, lp_pole_narrow_mismatch | the pole windows in 30 samples | 7.28 to 7.82 MHz wide, 1.71 to 1.96 MHz narrow | met |
-| bp_q_wide_mismatch, bp_q_narrow_mismatch | 0.85 to 1.2 in 30 samples | 0.99 to 1.08 wide, 0.90 to 1.03 narrow | met |
-| lp_pole_wide_sigma | at most 2.5% | 1.94% | met |
-| lp_pole_narrow_sigma | at most 2.5% | 3.58% | missed, pending |
+| lp_pole_wide_mismatch, lp_pole_narrow_mismatch | the pole windows in 30 samples | 7.42 to 8.03 MHz wide, 1.75 to 2.03 MHz narrow | met |
+| bp_q_wide_mismatch, bp_q_narrow_mismatch | 0.85 to 1.2 in 30 samples | 1.00 to 1.08 wide, 0.91 to 1.04 narrow | met |
+| lp_pole_wide_sigma | at most 2.5% | 1.79% | met |
+| lp_pole_narrow_sigma | at most 2.5% | 3.26% | missed, pending |
 | lp_offset_wide, lp_offset_narrow, with no input | 0.5 uA and 0.125 uA | 0.167 uA wide at fast, 0.072 uA narrow at slow | met |
-| lp_offset_wide_mismatch, lp_offset_narrow_mismatch (stretch) | 0.5 uA and 0.125 uA in 30 samples | 4.87 uA and 1.63 uA | missed |
+| lp_offset_wide_mismatch, lp_offset_narrow_mismatch (stretch) | 0.5 uA and 0.125 uA in 30 samples | 4.30 uA and 1.51 uA | missed |
 | cfta_margin_wide, cfta_margin_narrow, one CFTA with no input | at least 50 mV over Vdsat | 51.3 mV and 59.1 mV at slow | met |
 | cfta_saturation_wide, cfta_saturation_narrow, at full scale | at least 0 mV | 36.9 mV at slow and 40.3 mV at fast | met |
 | pair_gm_id_wide, pair_gm_id_narrow | at least 20 | 23.2 and 25.7 at fast | met |
