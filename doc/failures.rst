@@ -232,6 +232,6 @@ Fix. The narrow peak part reaches 14 MHz, and parts that follow each other on on
 The MIM array's bottom plates stood too close for M5.f
 ------------------------------------------------------
 
-Cause. The rows of the array were drawn 1.6 um apart, and the Metal5 bottom plate of each unit reaches 0.6 um past its MIM. Two plates of 22 um then faced each other 0.4 um apart over a run of 22 um, at 45 places, where M5.f asks 0.6 um. The kit's DRC deck and the project's wide-metal spacing script both measured with shielding, so each plate's own edge hid the plate beside it, and both read the core clean.
+Cause. The rows of the array were drawn 1.6 um apart, and the Metal5 bottom plate of each unit reaches 0.6 um past its MIM. Two plates of 22 um then faced each other 0.4 um apart over a run of 22 um, at 45 places on the drawing of commit 1d1b66b, where M5.f asks 0.6 um. The kit's DRC deck and the project's wide-metal spacing script both measured with shielding, so each plate's own edge hid the plate beside it, and both read the core clean.
 
-Fix. The rows are 1.8 um apart, which leaves the 0.6 um, and the project's script measures without shielding. On the new drawing the script and ``make drc`` read the core clean, and ``make lvs`` reads a match.
+Fix. The rows are 1.8 um apart, which leaves the 0.6 um, and the project's script measures without shielding. On the drawing of commit 34a6f75 the script and ``make drc`` read the core clean and ``make lvs`` reads a match, and the script reads the 45 places on the drawing of commit 1d1b66b.
